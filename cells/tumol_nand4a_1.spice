@@ -1,0 +1,14 @@
+* ==========================================================================
+* tumol_nand4a_1.spice    NAND4, precharge high on CLK low
+* ==========================================================================
+.subckt tumol_nand4a_1 A B C D CLK Y VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP1 Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP2 Y C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP3 Y D VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPC Y CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN0 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN1 n1 B n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN2 n2 C n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN3 n3 D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
