@@ -34,7 +34,7 @@ def draw(frame, wiring, ports):
         for left in range(R["Cnt.a"], width - R["Cnt.a"], tech.SITE_WIDTH):
             add("Cont", db.Box(left, y - half, left + R["Cnt.a"], y + half))
     add("pSD", db.Box(-tech.PSD_OVERHANG, -tech.PSD_TIE_HALF, width + tech.PSD_OVERHANG, tech.PSD_TIE_HALF))
-    add("pSD", db.Box(-tech.PSD_OVERHANG, tech.PSD_BOTTOM, width + tech.PSD_OVERHANG, tech.PSD_TOP))
+    add("pSD", db.Box(-tech.PSD_DEVICE_OVERHANG, tech.PSD_BOTTOM, width + tech.PSD_DEVICE_OVERHANG, tech.PSD_TOP))
     add("NWell", db.Box(-tech.NWELL_OVERHANG, tech.NWELL_BOTTOM, width + tech.NWELL_OVERHANG, tech.NWELL_TOP))
     add("prBoundary", db.Box(0, 0, width, rail_top))
 

@@ -79,7 +79,11 @@ P_BASE = PSD_TOP - RULES["pSD.i"]
 
 # Distances from the cell's side that keep every pair of abutting cells,
 # ours and the kit's, clean.
-EDGE_ACTIV = 110
+EDGE_ACTIV = 105
+
+# P devices may start 105 nm from the side, so their implant reaches 5 nm
+# further out than the kit's to keep pSD.c.
+PSD_DEVICE_OVERHANG = RULES["pSD.c"] - EDGE_ACTIV
 EDGE_POLY = 90
 EDGE_METAL1 = 120
 
