@@ -26,8 +26,12 @@ def layout(name, schematic_path, rlimits=None):
     geometry.check_width(frame.width)
     wiring = route.route(frame, set(description.ports),
                          **({"rlimit": limits["route"]} if "route" in limits else {}))
-    notes = [note for proven, note in ((placement.proven, placement.note), (wiring.proven, wiring.note))
+    notes = [f"{what}: {note}" for what, proven, note in
+             (("placement", placement.proven, placement.note), ("routing", wiring.proven, wiring.note))
              if not proven]
+    unreached = [net for net in description.inputs + ("CLK", "Y") if net not in wiring.tracks]
+    if unreached:
+        notes.append(f"no Metal2 track landing on {' '.join(unreached)}")
     return draw.draw(frame, wiring, description.ports), frame, notes
 
 

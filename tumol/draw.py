@@ -64,12 +64,13 @@ def draw(frame, wiring, ports):
 
     # Pins and labels
     pins = dict(wiring.pins)
-    pins["VSS"] = Box(0, -tech.RAIL_HALF, width, tech.RAIL_HALF)
-    pins["VDD"] = Box(0, rail_top - tech.RAIL_HALF, width, rail_top + tech.RAIL_HALF)
+    pins["VSS"] = [Box(0, -tech.RAIL_HALF, width, tech.RAIL_HALF)]
+    pins["VDD"] = [Box(0, rail_top - tech.RAIL_HALF, width, rail_top + tech.RAIL_HALF)]
     for net in ports:
-        box = pins[net]
-        add("Metal1.pin", box)
-        centre = db.Trans(db.Vector((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2))
+        for box in pins[net]:
+            add("Metal1.pin", box)
+        first = pins[net][0]
+        centre = db.Trans(db.Vector((first.x0 + first.x1) // 2, (first.y0 + first.y1) // 2))
         text = db.Text(net, centre)
         text.size = LABEL_SIZE
         text.halign = db.HAlign.HAlignCenter

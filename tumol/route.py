@@ -18,14 +18,16 @@ GRID = 5
 # Shapes drawn by the router, in nm
 # --------------------------------------------------------------------------
 
-STRAP_HALF = R["Cnt.a"] // 2                    # M1.c allows no side enclosure
+STRAP_HALF = tech.STRAP_WIDTH // 2
 END_CAP = R["M1.c1"]
 TRUNK_HEIGHT = {"pin": 260, "wire": 160}
 PAD_HALF_WIDTH = (R["Cnt.a"] // 2, 130)
-PAD_HALF_HEIGHT = (R["Cnt.a"] // 2 + END_CAP, 175)
+PAD_HALF_HEIGHT = (tech.LANDING_END, 175)
 POLY_PAD_HALF = R["Cnt.a"] // 2 + R["Cnt.d"]
 RAIL_SPACE = R["M1.e"]
 CONT_PITCH = R["Cnt.a"] + R["Cnt.b"]
+UNREACHED = 100000
+SHARED_TRACK = 10000
 
 
 @dataclass
@@ -33,7 +35,8 @@ class Wiring:
     contacts: list = field(default_factory=list)    # (net, Box) on Activ and on GatPoly
     metal: list = field(default_factory=list)       # (net, Box)
     poly: list = field(default_factory=list)        # (net, Box)
-    pins: dict = field(default_factory=dict)        # net -> Box holding its label
+    pins: dict = field(default_factory=dict)        # net -> Boxes, the first holding its label
+    tracks: dict = field(default_factory=dict)      # net -> x of its Metal2 access track
     proven: bool = True
     note: str = ""
 
@@ -50,6 +53,7 @@ class _Shape:
     y0: object
     x1: object
     y1: object
+    present: object = None
 
     def fixed_x(self):
         return isinstance(self.x0, int) and isinstance(self.x1, int)
@@ -89,6 +93,8 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
 
     # Straps over the diffusion contacts
     straps = {}
+    tracks = {}
+    landings = {}
     for index, region in enumerate(frame.regions):
         if not region.contacted:
             continue
@@ -123,6 +129,9 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
         model.add(y0 >= low_limit, y0 + height <= high_limit)
         for strap in straps[net]:
             model.add(strap.y0 <= trunk.y0, strap.y1 >= trunk.y1)
+        if net in ports:
+            track = _track(model, net, tracks, True)
+            model.add(trunk.x0 <= track - _q(tech.LANDING_END), trunk.x1 >= track + _q(tech.LANDING_END))
         shapes.append(trunk)
 
     # Gate contacts, one for each poly column
@@ -140,6 +149,26 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
         model.add(cx - half_w >= edge, cx + half_w <= _q(width) - edge)
         model.add(cy - half_h >= low_limit, cy + half_h <= high_limit)
         metal = _Shape(gate.net, "pad", cx - half_w, cy - half_h, cx + half_w, cy + half_h)
+        if gate.net in ports:
+            present = z3.Bool(f"{name}_reached")
+            track = _track(model, gate.net, tracks, present)
+            side, end = _q(tech.LANDING_SIDE), _q(tech.LANDING_END)
+            # An upright landing sits on the track; a flat one may stretch to reach the pad.
+            upright = z3.Bool(f"{name}_upright")
+            reach0, reach1 = z3.Int(f"{name}_reach0"), z3.Int(f"{name}_reach1")
+            model.add(reach0 >= 0, reach1 >= 0)
+            model.add(z3.Implies(upright, z3.And(reach0 == 0, reach1 == 0)))
+            costs.append(reach0 + reach1)
+            across = z3.If(upright, side, end)
+            along = z3.If(upright, end, side)
+            landing = _Shape(gate.net, "landing", track - across - reach0, cy - along,
+                             track + across + reach1, cy + along, present)
+            model.add(z3.Implies(present, z3.And(landing.y0 >= low_limit, landing.y1 <= high_limit)))
+            model.add(z3.Implies(present, z3.And(landing.x0 <= metal.x1, landing.x1 >= metal.x0,
+                                                 landing.x0 >= edge, landing.x1 <= _q(width) - edge)))
+            costs.append(z3.If(present, 0, UNREACHED))
+            shapes.append(landing)
+            landings[gate.net] = landing
         shapes.append(metal)
         costs.append(-4 * half_w - 4 * half_h)
 
@@ -174,6 +203,12 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
             if shape.net != other.net:
                 _apart(model, shape, other, space)
 
+    nets = sorted(tracks)
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            (track, present), (other_track, other_present) = tracks[net], tracks[other]
+            costs.append(z3.If(z3.And(present, other_present, track == other_track), SHARED_TRACK, 0))
+
     cost = z3.Sum(costs) if costs else z3.IntVal(0)
     outcome = solving.solve(model, cost, f"{frame.name} routing", rlimit)
     found = outcome.model
@@ -188,27 +223,43 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
     def box(shape):
         return Box(value(shape.x0), value(shape.y0), value(shape.x1), value(shape.y1))
 
+    for net, (track, present) in tracks.items():
+        if z3.is_true(found.eval(present, model_completion=True)):
+            wiring.tracks[net] = value(track)
     for shape in shapes:
-        wiring.metal.append((shape.net, box(shape)))
+        if shape.present is None or z3.is_true(found.eval(shape.present, model_completion=True)):
+            wiring.metal.append((shape.net, box(shape)))
     for (gate, poly, cut, metal, cx, cy), line in zip(pads, lines):
         wiring.poly.append((gate.net, box(poly)))
         wiring.poly.append((gate.net, box(line)))
         wiring.contacts.append((gate.net, box(cut)))
         if gate.net in ports:
-            wiring.pins[gate.net] = box(metal)
+            wiring.pins[gate.net] = [box(metal)]
+            if gate.net in wiring.tracks:
+                wiring.pins[gate.net].append(box(landings[gate.net]))
     for shape in shapes:
         if shape.kind == "trunk" and shape.net in ports:
-            wiring.pins[shape.net] = box(shape)
+            wiring.pins[shape.net] = [box(shape)]
     for net in ports:
         if net not in wiring.pins and net not in RAILS.values():
             raise RouteError(f"{frame.name}: port {net} has no pin")
     return wiring
 
 
+def _track(model, net, tracks, present):
+    """Centre of a Metal2 track at a site centre, in grid units."""
+    index = z3.Int(f"track_{net}")
+    model.add(index >= 0)
+    centre = _q(tech.TRACK_OFFSET) + index * _q(tech.SITE_WIDTH)
+    tracks[net] = (centre, z3.BoolVal(True) if present is True else present)
+    return centre
+
+
 def _apart(model, shape, other, distance):
     """Require a gap of at least distance in x or in y."""
     x0, y0, x1, y1 = _terms(other)
-    options = []
+    options = [z3.Not(item.present) for item in (shape, other)
+               if getattr(item, "present", None) is not None]
     if shape.fixed_x() and isinstance(x0, int) and isinstance(x1, int):
         if shape.x1 + distance <= x0 or x1 + distance <= shape.x0:
             return

@@ -47,5 +47,10 @@ def solve(solver, cost, what, rlimit):
     if model is None or len(model) == 0:
         raise SolverError(f"{what}: limit of {rlimit} reached with no solution "
                           f"({solver.reason_unknown()})")
+    broken = [a for a in solver.assertions() if not z3.is_true(model.eval(a, model_completion=True))]
+    if broken:
+        raise SolverError(f"{what}: limit of {rlimit} reached, and the best solution found "
+                          f"breaks {len(broken)} of its constraints")
     return Outcome(model, False, model.eval(cost, model_completion=True).as_long(),
-                   f"limit of {rlimit} reached before a proven optimum")
+                   f"limit of {rlimit} reached before a proven optimum; "
+                   f"the solution found keeps every constraint")

@@ -85,21 +85,15 @@ EDGE_ACTIV = 105
 # further out than the kit's to keep pSD.c.
 PSD_DEVICE_OVERHANG = RULES["pSD.c"] - EDGE_ACTIV
 EDGE_POLY = 90
-EDGE_METAL1 = 120
+EDGE_METAL1 = 90
 
-# Metal1 shapes drawn by the generator.
-STRAP_WIDTH = 200
-BAR_HEIGHT = 260
-PAD_HALF = 150
-LANDING_HALF = RULES["V1.a"] // 2 + RULES["V1.c1"]
+# Metal1 straps over diffusion contacts, which M1.c lets end flush at the sides.
+STRAP_WIDTH = RULES["Cnt.a"]
 
-# Metal2 tracks lie on the site centres, where every pin gets a landing.
+# Via1 landings for the router on vertical Metal2 tracks at the site centres
 TRACK_OFFSET = SITE_WIDTH // 2
-
-# Legal Metal1 track centres between the rails, derived from the rules.
-TRACK_LOW = RAIL_HALF + RULES["M1.e"] + RULES["M1.a"] // 2
-TRACK_HIGH = ROW_HEIGHT - TRACK_LOW
-TRACK_STEP = 10
+LANDING_SIDE = RULES["V1.a"] // 2 + RULES["V1.c"]
+LANDING_END = RULES["V1.a"] // 2 + RULES["V1.c1"]
 
 # Contacted and uncontacted gate pitches.
 GATE_HALF = RULES["Gat.a"] // 2
