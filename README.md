@@ -1,0 +1,41 @@
+# TUMOL
+
+TUMOL (Tunable-Mode Logic) is a library of dual mode logic (DML) cells for the IHP SG13G2 process at 1.2 V. Each cell is a static CMOS gate with one minimum-size precharge device on a global CLK. Type A cells add a PMOS that precharges Y high, Type B cells an NMOS that precharges Y low. With CLK held at its static level a cell is an ordinary static gate, and with CLK running it is a domino-like dynamic gate. The cells serve the 16-bit address-match and priority path of a sensor-node wake-up unit.
+
+## 1. Cells
+
+The library holds the following order 1 cells, drawn by the project's own generator on the kit's CoreSite.
+
+| cell | function | type | kit cell compared |
+|---|---|---|---|
+| tumol_aoi21a_1, tumol_aoi21b_1 | Y = !(A1&A2 \| B1) | A, B | sg13g2_a21oi_1 |
+| tumol_oai21a_1, tumol_oai21b_1 | Y = !((A1\|A2) & B1) | A, B | sg13g2_o21ai_1 |
+| tumol_nand4a_1, tumol_nand4b_1 | Y = !(A&B&C&D) | A, B | sg13g2_nand4_1 |
+| tumol_nor4a_1, tumol_nor4b_1 | Y = !(A\|B\|C\|D) | A, B | sg13g2_nor4_1 |
+
+Widths, areas and transistor counts are listed in doc/datasheet.rst.
+
+## 2. Requirements
+
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of requirements.txt, and GNU make. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+
+## 3. Use
+
+The two commands below build the library and test it.
+
+    pip install -r requirements.txt
+    make
+    make test
+
+`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract to lef/CELL.lef. `make test` runs the generator's unit tests and then `signoff run signoff/tumol.toml`. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`.
+
+## 4. Layout
+
+| folder | contents |
+|---|---|
+| cells/ | schematics, written apart from the layout |
+| tumol/ | layout generator |
+| lef/ | LEF abstracts, generated from the GDS |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | unit tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, CI budget |
