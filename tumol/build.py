@@ -17,21 +17,42 @@ class BuildError(Exception):
     pass
 
 
+PLACEMENT_TRIES = 4
+
+
 def layout(name, schematic_path, rlimits=None):
     description = library.cell(name)
     schematic = netlist.read(schematic_path, name)
     limits = rlimits or {}
-    placement = place.place(schematic, **({"rlimit": limits["place"]} if "place" in limits else {}))
-    frame = geometry.build(name, placement, {"Y"})
-    geometry.check_width(frame.width)
-    wiring = route.route(frame, set(description.ports),
-                         **({"rlimit": limits["route"]} if "route" in limits else {}))
+    pins = description.inputs + ("CLK", "Y")
+
+    # Next placements are tried only while a pin lacks its Metal2 landing.
+    tried = []
+    best = None
+    for attempt in range(PLACEMENT_TRIES):
+        try:
+            placement = place.place(schematic, limits.get("place", place.solving.PLACE_RLIMIT), tried)
+        except SolverError:
+            if tried:
+                break
+            raise
+        tried.append(placement)
+        frame = geometry.build(name, placement, {"Y"})
+        geometry.check_width(frame.width)
+        wiring = route.route(frame, set(description.ports), limits.get("route", route.solving.ROUTE_RLIMIT))
+        unreached = [net for net in pins if net not in wiring.tracks]
+        rank = (frame.width, len(unreached))
+        if best is None or rank < best[0]:
+            best = (rank, placement, frame, wiring, unreached)
+        if not unreached:
+            break
+
+    _, placement, frame, wiring, unreached = best
     notes = [f"{what}: {note}" for what, proven, note in
              (("placement", placement.proven, placement.note), ("routing", wiring.proven, wiring.note))
              if not proven]
-    unreached = [net for net in description.inputs + ("CLK", "Y") if net not in wiring.tracks]
     if unreached:
-        notes.append(f"no Metal2 track landing on {' '.join(unreached)}")
+        notes.append(f"no Metal2 track landing on {' '.join(unreached)} in {len(tried)} placements")
     return draw.draw(frame, wiring, description.ports), frame, notes
 
 

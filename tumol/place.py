@@ -24,16 +24,16 @@ class Placement:
     note: str
 
 
-def place(schematic, rlimit=solving.PLACE_RLIMIT):
+def place(schematic, rlimit=solving.PLACE_RLIMIT, exclude=()):
     rows = {row: [d for d in schematic.devices if d.row == row] for row in "np"}
     nets = sorted(schematic.nets())
     number = {net: index for index, net in enumerate(nets)}
     limit = len(schematic.devices)
 
-    model = solving.optimizer(rlimit)
-    column = {d.name: z3.Int(f"col_{d.name}") for d in schematic.devices}
-    flip = {d.name: z3.Bool(f"flip_{d.name}") for d in schematic.devices}
-    width = z3.Int("columns")
+    model, context = solving.optimizer(rlimit)
+    column = {d.name: z3.Int(f"col_{d.name}", context) for d in schematic.devices}
+    flip = {d.name: z3.Bool(f"flip_{d.name}", context) for d in schematic.devices}
+    width = z3.Int("columns", context)
 
     def left(d):
         return z3.If(flip[d.name], number[d.drain], number[d.source])
@@ -70,10 +70,27 @@ def place(schematic, rlimit=solving.PLACE_RLIMIT):
                 places.append(column[d.name] + side)
         if len(places) < 2:
             continue
-        low, high = z3.Int(f"low_{net}"), z3.Int(f"high_{net}")
+        low, high = z3.Int(f"low_{net}", context), z3.Int(f"high_{net}", context)
         for place_ in places:
             model.add(low <= place_, place_ <= high)
         spread.append(high - low)
+
+    # Placements already tried, and their mirror images
+    for tried in exclude:
+        count = len(tried.columns)
+        chosen = {}
+        for index, slots in enumerate(tried.columns):
+            for slot in slots.values():
+                if slot:
+                    chosen[slot.device.name] = (index, slot.left != slot.device.source)
+        for mirrored in (False, True):
+            same = []
+            for d in schematic.devices:
+                index, flipped = chosen[d.name]
+                if mirrored:
+                    index, flipped = count - 1 - index, not flipped
+                same += [column[d.name] == index, flip[d.name] == flipped]
+            model.add(z3.Not(z3.And(same + [width == count])))
 
     cost = width * 1000 + (z3.Sum(spread) if spread else 0)
     outcome = solving.solve(model, cost, f"{schematic.name} placement", rlimit)

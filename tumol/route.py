@@ -81,7 +81,7 @@ def region_contacts(region):
 
 def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
     width = frame.width
-    model = solving.optimizer(rlimit)
+    model, context = solving.optimizer(rlimit)
     top = _q(tech.ROW_HEIGHT)
     low_limit = _q(tech.RAIL_HALF + RAIL_SPACE)
     high_limit = top - low_limit
@@ -110,7 +110,7 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
         elif region.net == RAILS["p"]:
             shape = _Shape(region.net, "strap", x0, need0, x1, top + _q(tech.RAIL_HALF))
         else:
-            y0, y1 = z3.Int(f"strap{index}_y0"), z3.Int(f"strap{index}_y1")
+            y0, y1 = z3.Int(f"strap{index}_y0", context), z3.Int(f"strap{index}_y1", context)
             model.add(y0 <= need0, y1 >= need1, y0 >= low_limit, y1 <= high_limit)
             shape = _Shape(region.net, "strap", x0, y0, x1, y1)
             costs.append(y1 - y0)
@@ -124,7 +124,7 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
         height = _q(TRUNK_HEIGHT["pin" if net in ports else "wire"])
         x0 = min(s.x0 for s in straps[net])
         x1 = max(s.x1 for s in straps[net])
-        y0 = z3.Int(f"trunk_{net}_y0")
+        y0 = z3.Int(f"trunk_{net}_y0", context)
         trunk = _Shape(net, "trunk", x0, y0, x1, y0 + height)
         model.add(y0 >= low_limit, y0 + height <= high_limit)
         for strap in straps[net]:
@@ -140,8 +140,8 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
     lines = []
     for gate in frame.gates:
         name = f"g{gate.column}"
-        cx, cy = z3.Int(f"{name}_x"), z3.Int(f"{name}_y")
-        half_w, half_h = z3.Int(f"{name}_w"), z3.Int(f"{name}_h")
+        cx, cy = z3.Int(f"{name}_x", context), z3.Int(f"{name}_y", context)
+        half_w, half_h = z3.Int(f"{name}_w", context), z3.Int(f"{name}_h", context)
         gx = _q(gate.x)
         model.add(cx - gx <= _q(POLY_PAD_HALF), gx - cx <= _q(POLY_PAD_HALF))
         model.add(half_w >= _q(PAD_HALF_WIDTH[0]), half_w <= _q(PAD_HALF_WIDTH[1]))
@@ -150,12 +150,12 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
         model.add(cy - half_h >= low_limit, cy + half_h <= high_limit)
         metal = _Shape(gate.net, "pad", cx - half_w, cy - half_h, cx + half_w, cy + half_h)
         if gate.net in ports:
-            present = z3.Bool(f"{name}_reached")
+            present = z3.Bool(f"{name}_reached", context)
             track = _track(model, gate.net, tracks, present)
             side, end = _q(tech.LANDING_SIDE), _q(tech.LANDING_END)
             # An upright landing sits on the track; a flat one may stretch to reach the pad.
-            upright = z3.Bool(f"{name}_upright")
-            reach0, reach1 = z3.Int(f"{name}_reach0"), z3.Int(f"{name}_reach1")
+            upright = z3.Bool(f"{name}_upright", context)
+            reach0, reach1 = z3.Int(f"{name}_reach0", context), z3.Int(f"{name}_reach1", context)
             model.add(reach0 >= 0, reach1 >= 0)
             model.add(z3.Implies(upright, z3.And(reach0 == 0, reach1 == 0)))
             costs.append(reach0 + reach1)
@@ -209,7 +209,7 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
             (track, present), (other_track, other_present) = tracks[net], tracks[other]
             costs.append(z3.If(z3.And(present, other_present, track == other_track), SHARED_TRACK, 0))
 
-    cost = z3.Sum(costs) if costs else z3.IntVal(0)
+    cost = z3.Sum(costs) if costs else z3.IntVal(0, context)
     outcome = solving.solve(model, cost, f"{frame.name} routing", rlimit)
     found = outcome.model
     wiring.proven = outcome.proven
@@ -248,10 +248,11 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
 
 def _track(model, net, tracks, present):
     """Centre of a Metal2 track at a site centre, in grid units."""
-    index = z3.Int(f"track_{net}")
+    context = model.ctx
+    index = z3.Int(f"track_{net}", context)
     model.add(index >= 0)
     centre = _q(tech.TRACK_OFFSET) + index * _q(tech.SITE_WIDTH)
-    tracks[net] = (centre, z3.BoolVal(True) if present is True else present)
+    tracks[net] = (centre, z3.BoolVal(True, context) if present is True else present)
     return centre
 
 
@@ -266,7 +267,12 @@ def _apart(model, shape, other, distance):
     else:
         options += [shape.x1 + distance <= x0, x1 + distance <= shape.x0]
     options += [shape.y1 + distance <= y0, y1 + distance <= shape.y0]
-    model.add(z3.Or(options))
+    terms = [option for option in options if not isinstance(option, bool)]
+    if any(option is True for option in options):
+        return
+    if not terms:
+        raise RouteError(f"{shape.net} and a neighbour are fixed closer than {distance * GRID} nm")
+    model.add(z3.Or(terms))
 
 
 def _terms(item):

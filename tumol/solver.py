@@ -24,12 +24,19 @@ class Outcome:
 
 
 def optimizer(rlimit):
+    """A solver in a context of its own.
+
+    Each problem gets a fresh context because z3 carries term numbering and
+    its resource count from one problem to the next in a shared context, and
+    then a cell would come out differently when built after another one.
+    """
     z3.set_param("parallel.enable", False)
     z3.set_param("smt.random_seed", SEED)
     z3.set_param("sat.random_seed", SEED)
-    solver = z3.Optimize()
+    context = z3.Context()
+    solver = z3.Optimize(ctx=context)
     solver.set("rlimit", rlimit)
-    return solver
+    return solver, context
 
 
 def solve(solver, cost, what, rlimit):

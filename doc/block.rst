@@ -1,0 +1,242 @@
+========================
+TUMOL wakeup_match Block
+========================
+
+The block wakeup_match is the 16-bit address-match and priority path of a
+sensor-node wake-up unit. It is built from the TUMOL order-1 cells and kit
+cells of sg13g2_stdcell, and runs in static mode or, with fast asserted, in
+dynamic mode. The block is built under issue 4 and later steps. None of it is
+built or run yet, so this description gives requirements and no results.
+
+1. Function
+===========
+
+The block compares a received address with the node's own address and with
+the broadcast address, and grants the highest-priority active wake source. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 48
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk
+     - input
+     - 1
+     - register clock
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - fast
+     - input
+     - 1
+     - 1 selects dynamic mode, 0 static mode
+   * - rx_addr
+     - input
+     - 16
+     - received destination address
+   * - rx_valid
+     - input
+     - 1
+     - rx_addr is valid
+   * - node_addr
+     - input
+     - 16
+     - own address, static while rx_valid is high
+   * - req
+     - input
+     - 7
+     - other wake requests, req[0] highest
+   * - grant
+     - output
+     - 8
+     - one-hot winner, registered
+   * - wake
+     - output
+     - 1
+     - any grant, registered
+
+The address match is ``rx_valid & (rx_addr == node_addr | rx_addr == 16'hffff)``.
+The wake sources and their grant bits are listed below, highest priority
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30
+
+   * - Source
+     - Signal
+     - Grant bit
+   * - 0
+     - address match
+     - grant[0]
+   * - 1 to 7
+     - req[0] to req[6]
+     - grant[1] to grant[7]
+
+At most one grant bit is set, and wake is set when any grant bit is. Inputs
+and outputs are registered in sg13g2_dfrbp_1 flip-flops reset by rst_n.
+
+2. Structure
+============
+
+A behavioural RTL model (block/rtl/wakeup_match.v) is the reference. A Python
+generator writes the DML netlist into block/build, which is not committed.
+Each address bit is compared by a kit XNOR2 on the flip-flops' true and
+complement outputs, a place that AOI22 and OAI22 take once they are drawn.
+NAND4 in Type B and NOR4 in Type A form the 16-bit trees, and AOI21 and OAI21
+in alternating types form the priority chain. Every order-1 cell appears at
+least once, and Type A and Type B alternate between DML cells. Equivalence of
+the netlist with the RTL in static mode (fast = 0) is proved with Yosys
+(equiv or eqy).
+
+The DML clocks are derived from clk and fast as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 18 18
+
+   * - DML clock
+     - Drives
+     - Static mode (fast = 0)
+     - Dynamic mode (fast = 1)
+   * - Type A clock, ``clk | !fast``
+     - CLK of Type A cells
+     - 1
+     - clk
+   * - Type B clock, its complement
+     - CLK of Type B cells
+     - 0
+     - !clk
+
+In static mode every CLK pin is held at its static level and the cells act as
+ordinary CMOS gates. In dynamic mode the cells evaluate while clk is high and
+precharge while it is low.
+
+Launch and capture registers both fire on the falling edge of clk, so launched
+data and the kit gates behind it settle during precharge. Every DML input fed
+from a register or a kit gate passes through an evaluation gate, which holds
+it at the level that keeps the cell's evaluation network off until clk rises.
+The evaluation gate is an AND with the Type A clock in front of a Type A input
+and an OR with the Type B clock in front of a Type B input. DML inputs then
+move only towards evaluation.
+
+In dynamic mode the low half period must cover both the settling of launched
+data at the evaluation gates and the precharge ripple of the deepest DML path,
+and the high half period must cover evaluation. In static mode the
+register-to-register path has the whole period.
+
+fast may change only while clk is low and the block is in reset or idle. The
+block's testbench must keep to this rule.
+
+3. Place and route
+==================
+
+The block is placed and routed by OpenROAD-flow-scripts on the platform
+ihp-sg13g2. The flow settings that depart from the platform's defaults are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 50
+
+   * - Setting
+     - Value
+   * - ADDITIONAL_LEFS, ADDITIONAL_LIBS, ADDITIONAL_GDS
+     - TUMOL LEF, Liberty and GDS
+   * - DONT_USE_CELLS
+     - every TUMOL cell
+   * - MAKE_TRACKS
+     - Metal1 to Metal5 at 0.48 um in x and 0.42 um in y
+   * - FILL_CELLS
+     - fill cells only, no decap cells
+   * - OR_SEED
+     - fixed
+   * - ADDITIONAL_SITES
+     - TumolDoubleSite, once double-height cells exist
+
+The TUMOL cells are listed as do-not-use so that synthesis keeps the
+instantiated cells and maps nothing new onto them. The platform's own tracks
+put Metal2 at 0.42 um, off the cells' 0.48 um pin grid, so the flow supplies
+its own. Double-height cells are placed only on rows whose bottom rail is VSS.
+
+The routed odb and GDS are the ``[routed]`` entry of the sign-off
+configuration, and ``signoff`` routed must pass DRC and LVS of the block.
+
+4. Timing and critical path
+===========================
+
+OpenSTA times the routed block with its extracted parasitics at
+typ_1p20V_25C and slow_1p08V_125C in two modes. In static mode (case analysis
+fast = 0) it times register to register. In dynamic mode (fast = 1) the DML
+clocks are generated clocks, and launched data is timed against the rising
+edge at the evaluation gates. OpenSTA cannot time precharge, because CLK has
+no arc to Y in Liberty.
+
+The five worst static paths are written out as SPICE decks from the extracted
+cell netlists and the routed wire parasitics, and simulated in ngspice in both
+modes. Each deck applies a mismatch-then-match vector pair as well as single
+clean edges, and measures evaluation, precharge completion and the capture
+registers' hold margin against the precharge edge. Static-mode ngspice delay
+is compared with OpenSTA's. These runs give the bench figures ``critical.*``.
+The dynamic period is twice the longer of the evaluation need and the
+low-phase need.
+
+5. Rules for dynamic mode
+=========================
+
+The rules below are requirements on the block in dynamic mode, in addition to
+sections 2 and 4. Each comes from a case of the second review of the plan
+(issue 6). None of them is built or run yet.
+
+(a) Hold on the shortest DML path into each capture register is simulated
+    with the routed clock delays to the register and to the DML cells on that
+    path, and the bench fails on a negative margin. The capture edge also
+    starts precharge, so a short path can reach its precharge level before a
+    late register samples, at any period.
+
+(b) Paths from the evaluation gates to the capture registers are ranked by
+    evaluating edge and, separately, by precharge time. The worst path of each
+    ranking is simulated, and the dynamic period is taken from those runs as
+    well as from the five static paths of section 4. Static delay is set by
+    the minimum-width network and evaluation by the other one, so NAND4A and
+    NOR4B paths can evaluate slowest while NOR4A and NAND4B paths lead the
+    static ranking.
+
+(c) A structural check of the final netlist requires every non-constant DML
+    input to come, without net inversion, from a DML cell of the opposite
+    type or from the evaluation gate and clock that its own type needs. The
+    static equivalence proof cannot see a wrong evaluation gate or two cells
+    of one type in series, because both evaluation gates are transparent with
+    fast = 0 and the models give Y = F whatever CLK does.
+
+6. Status
+=========
+
+Nothing in this description is built or run yet. Issue 4 builds sections 1 to
+3 and the static-mode timing of section 4. Dynamic-mode timing, the
+critical-path decks and the rules of section 5 follow in a later step. The
+open items stand on the sign-off pending list as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 46
+
+   * - Pending row
+     - Item
+   * - plan:block:netlist
+     - netlist generator and static equivalence proof
+   * - tumol:routed
+     - place and route with every order-1 cell
+   * - plan:block:critical
+     - post-route critical-path decks
+   * - plan:review:hold_race_shortest_path
+     - rule (a)
+   * - plan:review:dynamic_period_ranking
+     - rule (b)
+   * - plan:review:dynamic_wiring_structure
+     - rule (c)

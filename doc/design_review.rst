@@ -1,0 +1,208 @@
+==========================
+TUMOL Design Review Status
+==========================
+
+1. Library state
+================
+
+The library holds the eight order-1 cells tumol_aoi21a_1, tumol_aoi21b_1,
+tumol_oai21a_1, tumol_oai21b_1, tumol_nand4a_1, tumol_nand4b_1, tumol_nor4a_1
+and tumol_nor4b_1. Their schematics use the sizes of TUMOL Architecture,
+section 1.3, and their layout and LEF are drawn by the tumol generator.
+``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original
+and pex on all eight cells, and its faults check catches both planted layout
+faults by lvs. The generator's unit tests are in tests/. Liberty, Verilog, the
+benches and the block are not built.
+
+The work still open is held in issue-sized steps. Issue 3 characterises the
+cells (Liberty, Verilog, logic and arcs at typ_1p20V_25C and
+slow_1p08V_125C). Issue 4 builds the block of TUMOL Architecture, section 6
+(netlist, place and route, static-mode timing). Dynamic-mode timing and the
+post-route critical-path decks of the block follow issue 4 as a step of their
+own. The 20-stage chain, the fast corner, Monte Carlo hold analysis, the
+footed variants and the cells AOI22, OAI22, NAND8 and NOR6 are later steps of
+the plan. The kit comparison bench of TUMOL Architecture, section 5.1, stands
+on the sign-off pending list and is not yet part of any step.
+
+2. Findings of the design review
+================================
+
+The nine findings of TUMOL Design Review, section 2, are listed below with the
+run or test that covers each today and, for what is not built, the step that
+will cover it. Pending rows are those of the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 9 24 34
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in TUMOL Architecture
+     - Covered today
+     - Not built yet, and the step that covers it
+   * - 1
+     - Launch registers fired on the edge that starts evaluation. After a
+       mismatch-then-match on bit 0 the match settles no faster than in
+       static mode, so a capture at the dynamic period takes the wrong grant.
+     - high
+     - Sections 6.2 and 6.4
+     - Nothing. The block is not built.
+     - Issue 4 puts launch and capture registers on the falling edge of clk
+       and runs the RTL against the DML netlist in static mode with a
+       mismatch-then-match pair, which does not exercise dynamic mode.
+       Dynamic-mode STA with the DML clocks as generated clocks and the
+       ``critical.*`` decks with a mismatch-then-match pair cover the finding.
+       They come in the dynamic-timing step after issue 4 (pending row
+       plan:block:critical).
+   * - 2
+     - CLK to Y arcs cannot be measured inside the legal space. No legal
+       move of CLK alone changes Y, and outside that space the evaluation
+       network holds Y (tumol_nor4a_1 stays at 37 to 57 mV with A high and
+       CLK falling).
+     - high
+     - Sections 1.2 and 4
+     - Nothing. No Liberty or Verilog exists (pending rows tumol:liberty,
+       tumol:arcs and tumol:logic).
+     - Issue 3 signs off tumol_nor4a_1 alone with
+       ``signoff run --only liberty,logic,arcs`` before the other cells are
+       characterised. If ``signoff`` cannot serve the form, the item becomes a
+       pending row whose reason starts with 'tool:'.
+   * - 3
+     - Stages of the 20-stage chain do not precharge together. Each stage
+       fights its predecessor until that one has precharged, so precharge
+       takes longer than evaluation and draws most of the cycle's charge.
+     - high
+     - Sections 5.2, 5.3 and 6.2, footed variants in section 10
+     - Nothing. The chain and the block are not built.
+     - The chain step reports ``precharge_ns``, ``dynamic_period_ns`` and
+       ``contention_share`` (pending row plan:bench:chain20), and the
+       precharge hand check comes with it (plan:bench:hand_checks). The
+       block's precharge figure comes with the dynamic-timing step after
+       issue 4 (plan:block:critical). Footed variants belong to a later
+       release (plan:cells:footed_variants).
+   * - 4
+     - The energy comparison left out the loads' supply. The slow edge of a
+       minimum-width network makes the three sg13g2_inv_1 loads conduct, so
+       tumol_nor4a_1 against sg13g2_nor4_1 moves from 0.78 to 1.13.
+     - medium
+     - Section 5.1
+     - Nothing. The ``versus_kit`` bench is not written (pending rows
+       plan:bench:versus_kit and tumol:spec:static_energy_wins).
+     - The kit comparison bench, with driver, cell and loads on separate
+       supplies and the load share printed. No issue holds it yet. It
+       simulates extracted netlists only, so it does not wait for issue 3.
+   * - 5
+     - The platform's tracks put Metal2 at 0.42 um while pins sit on the
+       0.48 um site grid, so a pin's Metal2 crossing lands on a track for
+       only one placement in seven.
+     - medium
+     - Section 6.3
+     - In part, on the cell side only. The generator gives each pin, where
+       it can, Metal1 that holds a Via1 landing on a Metal2 track at a site
+       centre of the 0.48 um grid. B1 of tumol_aoi21b_1 has no such landing
+       and is reached on its pad only (pending row
+       plan:pins:tumol_aoi21b_1/B1). No run checks a landing against the
+       router's tracks.
+     - Issue 4 routes the block with every order-1 cell and MAKE_TRACKS at
+       0.48 um in x and 0.42 um in y on Metal1 to Metal5, and ``signoff``
+       routed judges the result (pending row tumol:routed).
+   * - 6
+     - A fault patch on the schematic redraws a matching layout, so LVS
+       passes and the characteriser then stops, which counts as no catch.
+       "lvs (or logic)" is not one check.
+     - medium
+     - Section 7
+     - ``signoff`` faults. Both patches change the layout source only
+       (tumol/build.py for the A1 and B1 swap on AOI21, tumol/route.py for the
+       precharge drain contacts of tumol_nand4a_1 and tumol_nor4b_1). Each
+       build is ``make layout`` on the patched cells, which redraws GDS and LEF
+       and nothing else, and each names lvs. Both are caught by lvs.
+     - Nothing for the finding. Note that the check reports the first catch
+       of each patch (tumol_aoi21a_1 and tumol_nand4a_1), so the catch on the
+       second cell of each patch is not shown on its own. The fault builds
+       must stay layout-only once issue 3 adds characterisation to ``make``.
+   * - 7
+     - The CI split did not close. Single-arc ngspice runs and 30 chain runs
+       came to about 55 of the 60 minutes.
+     - medium
+     - Sections 4, 5.2 and 8
+     - Nothing. The CI entry prints the time of ``make test`` as a whole,
+       no time per stage is recorded, and there is no characteriser or chain
+       yet.
+     - Issue 3 runs one ngspice process per table, finds the slowest side
+       state at one grid point and records the measured characterisation
+       time (at most 4 minutes on 2 cores) in the project's CI budget. The
+       chain step keeps only the reference's chain in CI, with the AOI21 and
+       OAI21 chains under ``make study``. Each later step adds its own
+       measured stage to the CI budget.
+   * - 8
+     - Only six Metal1 track centres between the rails are legal next to
+       0.44 um rails (0.52 to 3.26 um), not eight.
+     - low
+     - Section 3.3
+     - The router keeps signal Metal1 between limits taken from the rail
+       width and the rule M1.e (0.44 um from each rail centre), and
+       ``signoff`` drc and abutment pass on all eight cells.
+     - Nothing.
+   * - 9
+     - The kit chain's loads are larger than the DML chain's (3 x 3.6 fF
+       against 3 x 2.1 fF at tt).
+     - low
+     - None needed. Sections 5.1 and 5.2 state how each bench loads its
+       cells.
+     - Nothing. Neither bench is built.
+     - The kit comparison bench gives both cells the same load
+       (plan:bench:versus_kit, no issue yet). The chain step loads each
+       family with its own cells (plan:bench:chain20).
+
+3. Cases of the second review
+=============================
+
+Issue 6 (Cases from a second review of the plan) holds three cases that were
+found by reading the plan, without simulation. All three concern the block,
+which is not built, so none of them has been simulated here. Each rule is now
+a requirement in TUMOL wakeup_match Block, section 5, and each case stands on
+the sign-off pending list. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 8 14 28
+
+   * - Case
+     - Where in TUMOL Architecture
+     - Case in brief
+     - Status
+     - Rule in TUMOL wakeup_match Block
+     - Pending row
+   * - 1
+     - Section 6.4, with 1.2 and 4
+     - The capture registers sample on the falling edge that also starts
+       precharge. On the shortest path (req[6] through one evaluation gate and
+       one DML cell to grant[7]) a register clocked late by more than that
+       path's delay captures the precharged value, at any period. Hold is
+       simulated only on the five longest static paths, and Liberty cannot
+       show the race because CLK has no arc to Y.
+     - not built yet
+     - Section 5, rule (a)
+     - plan:review:hold_race_shortest_path
+   * - 2
+     - Section 6.4, with 1.3
+     - Static delay is set by the minimum-width network and evaluation by the
+       other one. NOR4A and NAND4B paths therefore lead the static ranking
+       while NAND4A and NOR4B paths evaluate slowest, and a period taken
+       from the five static paths can be too short for them.
+     - not built yet
+     - Section 5, rule (b)
+     - plan:review:dynamic_period_ranking
+   * - 3
+     - Section 6.2, with 1.2
+     - A wrong evaluation gate (an AND with the Type A clock in front of a
+       NAND4B input) or two cells of one type in series pass the static
+       equivalence proof and a dynamic-mode logic simulation, because both
+       gates are transparent with fast = 0 and the models give Y = F
+       whatever CLK does. In silicon the next stage is not precharged and
+       the wake-up is missed.
+     - not built yet
+     - Section 5, rule (c)
+     - plan:review:dynamic_wiring_structure

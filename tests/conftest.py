@@ -1,0 +1,46 @@
+# ==========================================================================
+# conftest.py    Shared fixtures for the generator's unit tests
+# ==========================================================================
+
+import pathlib
+import shutil
+import sys
+
+import pytest
+import z3
+
+REPO = pathlib.Path(__file__).resolve().parent.parent
+CELLS = REPO / "cells"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+
+@pytest.fixture(autouse=True)
+def fresh_z3():
+    # z3 keeps the terms of earlier problems in its main context, and they
+    # change later searches. Each test starts a new context, so that a
+    # resource limit gives the same outcome whatever ran before it.
+    z3.z3._main_ctx = None
+    yield
+
+
+@pytest.fixture
+def make_root(tmp_path):
+    """Build root holding a copy of cells/, with one schematic replaced or removed."""
+    def make(label="root", cell=None, schematic=None, remove=False):
+        root = tmp_path / label
+        shutil.copytree(CELLS, root / "cells")
+        if cell and remove:
+            (root / "cells" / f"{cell}.spice").unlink()
+        elif cell and schematic is not None:
+            (root / "cells" / f"{cell}.spice").write_text(schematic)
+        return root
+    return make
+
+
+def written(root, cell):
+    """Views of one cell found under a build root."""
+    views = [root / "build" / "gds" / f"{cell}.gds", root / "lef" / f"{cell}.lef"]
+    return [view for view in views if view.exists()]
