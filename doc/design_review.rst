@@ -98,12 +98,11 @@ will cover it. Pending rows are those of the sign-off pending list.
        only one placement in seven.
      - medium
      - Section 6.3
-     - In part, on the cell side only. The generator gives each pin, where
-       it can, Metal1 that holds a Via1 landing on a Metal2 track at a site
-       centre of the 0.48 um grid. B1 of tumol_aoi21b_1 has no such landing
-       and is reached on its pad only (pending row
-       plan:pins:tumol_aoi21b_1/B1). No run checks a landing against the
-       router's tracks.
+     - In part, on the cell side only. The generator gives every input pin
+       and Y Metal1 that holds a Via1 landing on a Metal2 track at a site
+       centre of the 0.48 um grid, and all eight cells have one on every
+       such pin (``make layout``, 2026-12-22). No run checks a landing
+       against the router's tracks.
      - Issue 4 routes the block with every order-1 cell and MAKE_TRACKS at
        0.48 um in x and 0.42 um in y on Metal1 to Metal5, and ``signoff``
        routed judges the result (pending row tumol:routed).

@@ -7,7 +7,6 @@ import shutil
 import sys
 
 import pytest
-import z3
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
 CELLS = REPO / "cells"
@@ -15,15 +14,6 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
-
-
-@pytest.fixture(autouse=True)
-def fresh_z3():
-    # z3 keeps the terms of earlier problems in its main context, and they
-    # change later searches. Each test starts a new context, so that a
-    # resource limit gives the same outcome whatever ran before it.
-    z3.z3._main_ctx = None
-    yield
 
 
 @pytest.fixture
