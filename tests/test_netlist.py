@@ -57,8 +57,6 @@ def test_size_unreadable(text):
         netlist._size(text, "case")
 
 
-@pytest.mark.xfail(strict=True, reason="_size passes '0.1.5u' and '.' to float(), which "
-                                       "raises ValueError instead of SchematicError")
 @pytest.mark.parametrize("text", ["0.1.5u", "."])
 def test_size_two_points(text):
     with pytest.raises(netlist.SchematicError, match="cannot read size"):

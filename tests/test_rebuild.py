@@ -22,9 +22,9 @@ def test_rebuild_in_one_process(make_root):
     first, second = make_root("first"), make_root("second")
     build.build(CELL, first)
     build.build(CELL, second)
-    gds, lef = _views(first, CELL)
-    assert (gds, lef) == tuple(_views(second, CELL))
-    assert gds and lef
+    views = _views(first, CELL)
+    assert all(views)
+    assert views == _views(second, CELL)
 
 
 def _cli(root, cells, seed):

@@ -23,9 +23,7 @@ FAULTS = [
     ("unconnected_port.spice",  r"port B1 is not connected"),
     ("narrow_device.spice",     r"XN2 is 100 nm wide, below 150 nm"),
     ("multiplier.spice",        r"XN2 uses m="),
-    pytest.param("missing_xn2.spice", r"XN2|device", marks=pytest.mark.xfail(
-        strict=True, reason="the reader does not compare the devices with the cell's "
-                            "function, so an AOI21 without XN2 is built")),
+    ("missing_xn2.spice",       r"input B1 drives 1 devices"),
 ]
 
 
@@ -55,12 +53,6 @@ def test_garbled_schematic_exits_one(make_root, capsys, case, message):
 # Missing schematic file
 # --------------------------------------------------------------------------
 
-MISSING_FILE = pytest.mark.xfail(
-    strict=True, reason="netlist.read lets FileNotFoundError through, which is not a "
-                        "SchematicError and which main does not catch")
-
-
-@MISSING_FILE
 def test_missing_schematic_raises(make_root):
     root = make_root(cell=CELL, remove=True)
     with pytest.raises(netlist.SchematicError, match=f"{CELL}.spice"):
@@ -68,7 +60,6 @@ def test_missing_schematic_raises(make_root):
     assert written(root, CELL) == []
 
 
-@MISSING_FILE
 def test_missing_schematic_exits_one(make_root, capsys):
     root = make_root(cell=CELL, remove=True)
     assert build.main([CELL, "--root", str(root)]) == 1

@@ -105,8 +105,6 @@ def test_place_limit_before_optimum_reported():
                               "the solution found keeps every constraint")
 
 
-@pytest.mark.xfail(strict=True, reason="a placement stopped by its limit may hold an empty "
-                                       "column, which geometry.build refuses")
 def test_place_limit_before_optimum_builds(make_root):
     root = make_root()
     _, notes = build.build(CELL, root, rlimits={"place": PLACE_PARTIAL})
@@ -124,9 +122,6 @@ def test_route_limit_before_optimum_builds(make_root):
     assert len(written(root, CELL)) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="layout tries further placements while a pin has no "
-                                       "landing, and a routing failure on one of them ends the "
-                                       "build although an earlier placement was routed")
 def test_route_limit_with_pins_unreached_builds(make_root):
     root = make_root()
     _, notes = build.build(CELL, root, rlimits={"route": ROUTE_FEW_LANDINGS})

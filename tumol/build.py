@@ -39,7 +39,12 @@ def layout(name, schematic_path, rlimits=None):
         tried.append(placement)
         frame = geometry.build(name, placement, {"Y"})
         geometry.check_width(frame.width)
-        wiring = route.route(frame, set(description.ports), limits.get("route", route.solving.ROUTE_RLIMIT))
+        try:
+            wiring = route.route(frame, set(description.ports), limits.get("route", route.solving.ROUTE_RLIMIT))
+        except (SolverError, route.RouteError):
+            if best is None:
+                raise
+            continue
         unreached = [net for net in pins if net not in wiring.tracks]
         rank = (frame.width, len(unreached))
         if best is None or rank < best[0]:

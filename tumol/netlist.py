@@ -43,7 +43,10 @@ def _size(text, where):
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u|n)?", text.strip().lower())
     if not match:
         raise SchematicError(f"{where}: cannot read size '{text}'")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SchematicError(f"{where}: cannot read size '{text}'") from None
     unit = match.group(2)
     if unit == "u":
         value *= 1000.0
@@ -133,6 +136,11 @@ def _check(schematic, where):
     names = [device.name for device in schematic.devices]
     if len(set(names)) != len(names):
         raise SchematicError(f"{where}: a device name is used twice")
+    for net in description.inputs:
+        rows = sorted(device.row for device in schematic.devices if device.gate == net)
+        if rows != ["n", "p"]:
+            raise SchematicError(f"{where}: input {net} drives {len(rows)} devices, "
+                                 f"expected one n-type and one p-type device")
     precharge = [d for d in schematic.devices if d.gate == "CLK"]
     row = "p" if description.kind == "A" else "n"
     if len(precharge) != 1 or precharge[0].row != row:
@@ -140,6 +148,9 @@ def _check(schematic, where):
 
 
 def read(path, name):
-    with open(path) as handle:
-        text = handle.read()
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SchematicError(f"{path}: cannot read the schematic ({error.strerror})") from error
     return parse(text, name, where=str(path))

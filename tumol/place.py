@@ -50,6 +50,8 @@ def place(schematic, rlimit=solving.PLACE_RLIMIT, exclude=()):
                 if a is not b:
                     model.add(z3.Implies(column[b.name] == column[a.name] + 1, right(a) == left(b)))
     model.add(width <= limit)
+    for index in range(limit):
+        model.add(z3.Implies(index < width, z3.Or([column[d.name] == index for d in schematic.devices])))
 
     # Gates of one net in both rows share a poly line.
     for net in nets:
