@@ -14,9 +14,10 @@ layout:
 	$(PYTHON) -m tumol.build $(CELLS)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: layout
+	@date +"layout done %s"
 	$(SIGNOFF) run signoff/tumol.toml
 
 test: unit signoff
