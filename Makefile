@@ -17,7 +17,6 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: layout
-	@date +"layout done %s"
 	$(SIGNOFF) run signoff/tumol.toml
 
 test: unit signoff

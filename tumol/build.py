@@ -13,10 +13,6 @@ from .solver import SolverError
 GENERATOR = "tumol.build"
 
 
-class BuildError(Exception):
-    pass
-
-
 PLACEMENT_TRIES = 4
 
 

@@ -71,7 +71,7 @@ class Frame:
     activ: list = field(default_factory=list)
 
 
-def _offset(region, side, gates):
+def _offset(region, side):
     """Distance from a gate's poly edge to the contact on this region."""
     step = region.step_left if side == "left" else region.step_right
     return NECK_OFFSET if step else R["Cnt.f"]
@@ -151,13 +151,13 @@ def _end_length(region):
     if not region.contacted:
         return R["Act.c"]
     side = "left" if region.left is not None else "right"
-    return _offset(region, side, None) + END_CONTACTED
+    return _offset(region, side) + END_CONTACTED
 
 
 def _pitch(region):
     if region.contacted:
-        return (2 * tech.GATE_HALF + _offset(region, "left", None) + R["Cnt.a"]
-                + _offset(region, "right", None))
+        return (2 * tech.GATE_HALF + _offset(region, "left") + R["Cnt.a"]
+                + _offset(region, "right"))
     return tech.PITCH_SHARED
 
 
@@ -172,7 +172,7 @@ def _compact(name, gates, regions):
             need = tech.EDGE_ACTIV + _end_length(region) + tech.GATE_HALF
             if region.contacted:
                 need = max(need, tech.EDGE_METAL1 + tech.STRAP_WIDTH // 2
-                           + R["Cnt.a"] // 2 + _offset(region, "right", None) + tech.GATE_HALF)
+                           + R["Cnt.a"] // 2 + _offset(region, "right") + tech.GATE_HALF)
             left_need[region.right] = max(left_need[region.right], need)
 
     for index in range(count):
@@ -206,17 +206,17 @@ def _extent(region, x):
         region.x0 = x[region.left] + half
         region.x1 = x[region.right] - half
         if region.contacted:
-            low = region.x0 + _offset(region, "left", None)
-            high = region.x1 - _offset(region, "right", None)
+            low = region.x0 + _offset(region, "left")
+            high = region.x1 - _offset(region, "right")
             region.contact_x = _snap((low + high) // 2)
     elif region.right is not None:
         region.x1 = x[region.right] - half
         region.x0 = region.x1 - _end_length(region)
-        region.contact_x = region.x1 - _offset(region, "right", None) - R["Cnt.a"] // 2
+        region.contact_x = region.x1 - _offset(region, "right") - R["Cnt.a"] // 2
     else:
         region.x0 = x[region.left] + half
         region.x1 = region.x0 + _end_length(region)
-        region.contact_x = region.x0 + _offset(region, "left", None) + R["Cnt.a"] // 2
+        region.contact_x = region.x0 + _offset(region, "left") + R["Cnt.a"] // 2
 
 
 def _width(gates, regions):
@@ -239,11 +239,6 @@ def check_width(width):
     if width <= 0 or width % tech.SITE_WIDTH:
         raise GeometryError(f"cell width {width} nm is not a whole number of {tech.SITE_WIDTH} nm sites")
     return width
-
-
-def centre(frame, used_right):
-    shift = _snap((frame.width - used_right) // 2) if used_right < frame.width else 0
-    return shift
 
 
 def _snap(value, grid=5):
