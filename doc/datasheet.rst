@@ -33,8 +33,8 @@ VSS       ground     0 V rail, Metal1 at the bottom of the cell
 All cells are one CoreSite row high (3.78 um) and a whole number of 0.48 um
 sites wide. The following table compares each cell with the kit cell of the
 same function. Widths and areas are the ``area_um2`` figures of
-``signoff run signoff/tumol.toml`` run on 2026-12-22, and the kit's widths are
-read from its LEF. Transistor counts are taken from the cells' schematics and
+``signoff run signoff/tumol.toml`` in the CI run of commit 14ca2e5 on
+2026-12-22, and the kit's widths are read from its LEF. Transistor counts are taken from the cells' schematics and
 from the kit's SPICE netlist.
 
 ================  =====  ========  ===========  ================  =====  ========  ===========
@@ -66,13 +66,13 @@ without wire resistance.
 ================  ==========
 cell              wiring (fF)
 ================  ==========
-tumol_aoi21a_1    2.26
-tumol_aoi21b_1    2.63
-tumol_oai21a_1    2.50
-tumol_oai21b_1    2.41
-tumol_nand4a_1    2.86
-tumol_nand4b_1    2.72
-tumol_nor4a_1     2.73
+tumol_aoi21a_1    2.33
+tumol_aoi21b_1    2.57
+tumol_oai21a_1    2.58
+tumol_oai21b_1    2.45
+tumol_nand4a_1    2.78
+tumol_nand4b_1    2.64
+tumol_nor4a_1     2.69
 tumol_nor4b_1     2.63
 ================  ==========
 
