@@ -24,8 +24,8 @@ def layout(name, schematic_path, rlimits=None):
 
     # Next placements are tried only while a pin lacks its Metal2 landing.
     tried = []
-    best = None
-    for attempt in range(PLACEMENT_TRIES):
+    routed = []
+    for _ in range(PLACEMENT_TRIES):
         try:
             placement = place.place(schematic, limits.get("place", place.solving.PLACE_RLIMIT), tried)
         except SolverError:
@@ -38,23 +38,26 @@ def layout(name, schematic_path, rlimits=None):
         try:
             wiring = route.route(frame, set(description.ports), limits.get("route", route.solving.ROUTE_RLIMIT))
         except (SolverError, route.RouteError):
-            if best is None:
+            if not routed:
                 raise
             continue
         unreached = [net for net in pins if net not in wiring.tracks]
-        rank = (frame.width, len(unreached))
-        if best is None or rank < best[0]:
-            best = (rank, placement, frame, wiring, unreached)
+        routed.append(((frame.width, len(unreached)), placement, frame, wiring, unreached))
         if not unreached:
             break
 
-    _, placement, frame, wiring, unreached = best
+    _, placement, frame, wiring, unreached = least(routed)
     notes = [f"{what}: {note}" for what, proven, note in
              (("placement", placement.proven, placement.note), ("routing", wiring.proven, wiring.note))
              if not proven]
     if unreached:
         notes.append(f"no Metal2 track landing on {' '.join(unreached)} in {len(tried)} placements")
     return draw.draw(frame, wiring, description.ports), frame, notes
+
+
+def least(routed):
+    """The narrowest layout, then the one with fewest pins unreached; the first on a tie."""
+    return min(routed, key=lambda candidate: candidate[0])
 
 
 def directions(description):

@@ -30,7 +30,10 @@ def _rects(polygon):
 
 def abstract(gds_path, name, ports, directions):
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise AbstractError(f"{gds_path}: cannot read the layout ({error})") from None
     cell = layout.cell(name)
     if cell is None:
         raise AbstractError(f"{gds_path}: no cell {name}")
