@@ -106,38 +106,25 @@ def test_real_schematics_accepted():
         assert len(netlist.parse(_text(cell), cell).devices) == 7
 
 
-def test_pmos_body_on_vss_refused():
-    text = _edit(AOI21A, "XP0 n2 A1 VDD VDD", "XP0 n2 A1 VDD VSS")
-    with pytest.raises(netlist.SchematicError, match="XP0 has its body on VSS, not VDD"):
-        netlist.parse(text, AOI21A)
+REFUSED = [
+    (AOI21A, "XP0 n2 A1 VDD VDD", "XP0 n2 A1 VDD VSS", "XP0 has its body on VSS, not VDD"),
+    (AOI21A, "XN0 Y A1 n1 VSS", "XN0 Y A1 n1 VDD", "XN0 has its body on VDD, not VSS"),
+    (AOI21A, "XPC Y CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1",
+     "XPC Y CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1\n"
+     "XPD Y CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1",
+     "Type A needs one p-type precharge device on CLK"),
+    (AOI21A, "XPC Y CLK VDD VDD sg13_lv_pmos", "XPC Y CLK VSS VSS sg13_lv_nmos",
+     "Type A needs one p-type precharge device on CLK"),
+    (OAI21B, "XNC Y CLK VSS VSS sg13_lv_nmos", "XNC Y CLK VDD VDD sg13_lv_pmos",
+     "Type B needs one n-type precharge device on CLK"),
+    (AOI21A, "XN1 n1 A2", "XN0 n1 A2", "a device name is used twice"),
+]
 
 
-def test_nmos_body_on_vdd_refused():
-    text = _edit(AOI21A, "XN0 Y A1 n1 VSS", "XN0 Y A1 n1 VDD")
-    with pytest.raises(netlist.SchematicError, match="XN0 has its body on VDD, not VSS"):
-        netlist.parse(text, AOI21A)
-
-
-def test_two_precharge_devices_refused():
-    line = "XPC Y CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1"
-    text = _edit(AOI21A, line, line + "\n" + line.replace("XPC", "XPD"))
-    with pytest.raises(netlist.SchematicError, match="Type A needs one p-type precharge device on CLK"):
-        netlist.parse(text, AOI21A)
-
-
-def test_type_a_with_nmos_precharge_refused():
-    text = _edit(AOI21A, "XPC Y CLK VDD VDD sg13_lv_pmos", "XPC Y CLK VSS VSS sg13_lv_nmos")
-    with pytest.raises(netlist.SchematicError, match="Type A needs one p-type precharge device on CLK"):
-        netlist.parse(text, AOI21A)
-
-
-def test_type_b_with_pmos_precharge_refused():
-    text = _edit(OAI21B, "XNC Y CLK VSS VSS sg13_lv_nmos", "XNC Y CLK VDD VDD sg13_lv_pmos")
-    with pytest.raises(netlist.SchematicError, match="Type B needs one n-type precharge device on CLK"):
-        netlist.parse(text, OAI21B)
-
-
-def test_device_name_twice_refused():
-    text = _edit(AOI21A, "XN1 n1 A2", "XN0 n1 A2")
-    with pytest.raises(netlist.SchematicError, match="a device name is used twice"):
-        netlist.parse(text, AOI21A)
+@pytest.mark.parametrize("cell, old, new, message", REFUSED,
+                         ids=["pmos_body", "nmos_body", "two_precharge", "type_a_nmos_precharge",
+                              "type_b_pmos_precharge", "name_twice"])
+def test_edited_schematic_refused(cell, old, new, message):
+    text = _edit(cell, old, new)
+    with pytest.raises(netlist.SchematicError, match=message):
+        netlist.parse(text, cell)
