@@ -126,9 +126,9 @@ will cover it. Pending rows are those of the sign-off pending list.
        came to about 55 of the 60 minutes.
      - medium
      - Sections 4, 5.2 and 8
-     - Nothing. The CI entry prints the time of ``make test`` as a whole,
-       no time per stage is recorded, and there is no characteriser or chain
-       yet.
+     - In part. The CI budget records the measured time of each stage that
+       exists (set-up, unit tests, layout, sign-off, 175 s in all on two
+       cores). There is no characteriser or chain yet.
      - Issue 3 runs one ngspice process per table, finds the slowest side
        state at one grid point and records the measured characterisation
        time (at most 4 minutes on 2 cores) in the project's CI budget. The
