@@ -15,7 +15,7 @@ OTHER = "tumol_oai21b_1"
 
 def _views(root, cell):
     return [(root / "build" / "gds" / f"{cell}.gds").read_bytes(),
-            (root / "lef" / f"{cell}.lef").read_bytes()]
+            (root / "build" / "lef" / f"{cell}.lef").read_bytes()]
 
 
 def test_rebuild_in_one_process(make_root):

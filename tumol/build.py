@@ -74,8 +74,9 @@ def build(name, root, rlimits=None):
     gds.parent.mkdir(parents=True, exist_ok=True)
     draw.write(cell_layout, gds)
     lines = lef.abstract(gds, name, description.ports, directions(description))
-    (root / "lef").mkdir(exist_ok=True)
-    lef.write(root / "lef" / f"{name}.lef", lines, GENERATOR)
+    abstract = root / "build" / "lef" / f"{name}.lef"
+    abstract.parent.mkdir(parents=True, exist_ok=True)
+    lef.write(abstract, lines, GENERATOR)
     return frame, notes
 
 
