@@ -84,4 +84,35 @@ site centre (0.24 um plus a multiple of 0.48 um), for the router. Where the
 first placement leaves a pin without a landing, the generator tries up to
 three further placements and keeps the first in which every pin has one.
 
+5. Antenna areas
+================
+
+Every LEF abstract gives each input pin an ``ANTENNAGATEAREA`` (model OXIDE1)
+and Y an ``ANTENNADIFFAREA``, both on Metal1, in the form of the kit's LEF.
+The generator measures them on the drawn GDS, as GatPoly over Activ on the
+pin's net and as Activ outside GatPoly on the net of Y. The following table
+gives the figures of lef/ as written by ``make views`` on 2026-12-22, beside
+those of the kit cell compared, read from the kit's LEF.
+
+================  ==========  ========  ========  ================  ==========  ========
+cell              data gate   CLK gate  Y diff.   kit cell          data gate   Y diff.
+                  (um2)       (um2)     (um2)                       (um2)       (um2)
+================  ==========  ========  ========  ================  ==========  ========
+tumol_aoi21a_1    0.1157      0.0195    0.4366    sg13g2_a21oi_1    0.2418      0.662
+tumol_aoi21b_1    0.1651      0.0195    0.5923    sg13g2_a21oi_1    0.2418      0.662
+tumol_oai21a_1    0.1157      0.0195    0.4631    sg13g2_o21ai_1    0.279       0.6772
+tumol_oai21b_1    0.1651      0.0195    0.6038    sg13g2_o21ai_1    0.279       0.6772
+tumol_nand4a_1    0.1157      0.0195    0.5741    sg13g2_nand4_1    0.2418      1.1028
+tumol_nand4b_1    0.1651      0.0195    0.9622    sg13g2_nand4_1    0.2418      1.1028
+tumol_nor4a_1     0.1157      0.0195    0.6734    sg13g2_nor4_1     0.2418      0.9992
+tumol_nor4b_1     0.1651      0.0195    0.7033    sg13g2_nor4_1     0.2418      0.9992
+================  ==========  ========  ========  ================  ==========  ========
+
+Each data input drives one 0.15 um device and one device of the kit's _1
+width, so its gate area is 0.13 um times 0.89 um (Type A) or 1.27 um
+(Type B). The unit tests compare the figure of A1 on tumol_aoi21a_1 with that
+product, and the figure of Y with the sum of ad and as on Y in the netlist
+that ``signoff extract`` writes. Both agreed exactly in the run of
+2026-12-22.
+
 Timing, power and leakage are not characterised yet.

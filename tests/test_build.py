@@ -43,7 +43,16 @@ PORTS = ("A", "Y", "VDD", "VSS")
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
-def _gds(path, labels, boundary=True, name="case"):
+# One transistor with its gate on A and its drain on Y: a 0.13 x 0.4 um gate and
+# 0.47 x 0.4 um of drain. The left end of Activ is on no net.
+DEVICE = {
+    "GatPoly": [db.Box(220, 1040, 440, 1360), db.Box(300, 1040, 430, 2600)],
+    "Activ":   [db.Box(200, 2000, 900, 2400)],
+    "Cont":    [db.Box(250, 1120, 410, 1280), db.Box(600, 2120, 760, 2280)],
+}
+
+
+def _gds(path, labels, boundary=True, name="case", device=None):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -53,6 +62,9 @@ def _gds(path, labels, boundary=True, name="case"):
     cell.shapes(metal).insert(db.Box(0, 3560, 960, 4000))
     cell.shapes(metal).insert(db.Box(200, 1000, 460, 1400))
     cell.shapes(metal).insert(db.Box(600, 1000, 760, 2600))
+    for layer, boxes in (DEVICE if device is None else device).items():
+        for box in boxes:
+            cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
     if boundary:
         cell.shapes(layout.layer(*tech.LAYERS["prBoundary"])).insert(db.Box(0, 0, 960, 3780))
     for net, (x, y) in labels.items():
@@ -71,6 +83,16 @@ def test_abstract_of_a_good_case(tmp_path):
     assert "RECT 0.2 1 0.46 1.4 ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text
     assert "OBS" not in text
+    assert lines[lines.index("  PIN A") + 3:lines.index("  PIN A") + 6] == [
+        "    ANTENNAMODEL OXIDE1 ;",
+        "      ANTENNAGATEAREA 0.052 LAYER Metal1 ;",
+        "    PORT",
+    ]
+    assert lines[lines.index("  PIN Y") + 3:lines.index("  PIN Y") + 5] == [
+        "    ANTENNADIFFAREA 0.188 LAYER Metal1 ;",
+        "    PORT",
+    ]
+    assert "ANTENNA" not in "\n".join(lines[lines.index("  PIN VDD"):])
 
 
 def test_unlabelled_metal_is_obstruction(tmp_path):
@@ -124,3 +146,60 @@ def test_garbled_file(tmp_path):
     path.write_bytes(b"not a stream file at all")
     with pytest.raises(lef.AbstractError, match="cannot read"):
         lef.abstract(path, "case", PORTS, DIRECTIONS)
+
+
+# --------------------------------------------------------------------------
+# Antenna areas of the small GDS cases
+# --------------------------------------------------------------------------
+
+
+def _varied(**changes):
+    device = dict(DEVICE)
+    device.update(changes)
+    return device
+
+
+def _antenna_lines(tmp_path, device):
+    path = _gds(tmp_path / "case.gds", GOOD, device=device)
+    return [line.strip() for line in lef.abstract(path, "case", PORTS, DIRECTIONS) if "ANTENNA" in line]
+
+
+def test_gate_five_nm_into_activ(tmp_path):
+    device = _varied(GatPoly=[db.Box(220, 1040, 440, 1360), db.Box(300, 1040, 430, 2005)])
+    assert "ANTENNAGATEAREA 0.00065 LAYER Metal1 ;" in _antenna_lines(tmp_path, device)
+
+
+def test_gate_touching_activ_fails(tmp_path):
+    device = _varied(GatPoly=[db.Box(220, 1040, 440, 1360), db.Box(300, 1040, 430, 2000)])
+    with pytest.raises(lef.AbstractError, match="input A reaches no gate"):
+        _antenna_lines(tmp_path, device)
+
+
+def test_input_without_gate_fails(tmp_path):
+    with pytest.raises(lef.AbstractError, match="input A reaches no gate"):
+        _antenna_lines(tmp_path, _varied(GatPoly=[]))
+
+
+@pytest.mark.parametrize("left, fails", [(435, False), (440, True)])
+def test_gate_contact_at_poly_edge(tmp_path, left, fails):
+    device = _varied(Cont=[db.Box(left, 1120, left + 160, 1280), DEVICE["Cont"][1]])
+    if fails:
+        with pytest.raises(lef.AbstractError, match="input A reaches no gate"):
+            _antenna_lines(tmp_path, device)
+    else:
+        assert "ANTENNAGATEAREA 0.052 LAYER Metal1 ;" in _antenna_lines(tmp_path, device)
+
+
+@pytest.mark.parametrize("right, fails", [(605, False), (600, True)])
+def test_drain_contact_at_activ_edge(tmp_path, right, fails):
+    device = _varied(Activ=[db.Box(200, 2000, right, 2400)])
+    if fails:
+        with pytest.raises(lef.AbstractError, match="output Y reaches no diffusion"):
+            _antenna_lines(tmp_path, device)
+    else:
+        assert "ANTENNADIFFAREA 0.07 LAYER Metal1 ;" in _antenna_lines(tmp_path, device)
+
+
+def test_output_without_diffusion_fails(tmp_path):
+    with pytest.raises(lef.AbstractError, match="output Y reaches no diffusion"):
+        _antenna_lines(tmp_path, _varied(Cont=DEVICE["Cont"][:1]))

@@ -28,6 +28,52 @@ def _rects(polygon):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def _area(value, dbu):
+    return f"{value * dbu * dbu:.6f}".rstrip("0").rstrip(".")
+
+
+def _antennas(layout, cell, labels, directions):
+    # Nets over diffusion, GatPoly, Cont and Metal1
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    activ, poly, cont, metal = (l2n.make_polygon_layer(layout.layer(*tech.LAYERS[key]), key)
+                                for key in ("Activ", "GatPoly", "Cont", "Metal1"))
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+
+    # Contacts are cut to where Cont overlaps both its layers, because KLayout joins shapes that only touch.
+    diffusion_contacts = cont & diffusion & metal
+    poly_contacts = cont & poly & metal
+    l2n.register(diffusion_contacts, "diffusion_contacts")
+    l2n.register(poly_contacts, "poly_contacts")
+    for layer in (diffusion, poly, metal, diffusion_contacts, poly_contacts):
+        l2n.connect(layer)
+    for lower, contacts in ((diffusion, diffusion_contacts), (poly, poly_contacts)):
+        l2n.connect(lower, contacts)
+        l2n.connect(contacts, metal)
+    l2n.extract_netlist()
+
+    # Gate area of inputs, diffusion area of outputs
+    areas = {}
+    for net, direction in directions.items():
+        if direction not in ("INPUT", "OUTPUT"):
+            continue
+        probed = {}
+        for point in labels.get(net, []):
+            found = l2n.probe_net(metal, point)
+            if found is not None:
+                probed[found.cluster_id] = found
+        if direction == "INPUT":
+            area = sum((l2n.shapes_of_net(found, poly, True) & activ).area() for found in probed.values())
+            if area == 0:
+                raise AbstractError(f"{cell.name}: input {net} reaches no gate (GatPoly over Activ)")
+        else:
+            area = sum(l2n.shapes_of_net(found, diffusion, True).area() for found in probed.values())
+            if area == 0:
+                raise AbstractError(f"{cell.name}: output {net} reaches no diffusion (Activ outside GatPoly)")
+        areas[net] = _area(area, layout.dbu)
+    return areas
+
+
 def abstract(gds_path, name, ports, directions):
     layout = db.Layout()
     try:
@@ -64,6 +110,7 @@ def abstract(gds_path, name, ports, directions):
     for net, boxes in pins.items():
         if not boxes:
             raise AbstractError(f"{name}: port {net} has no labelled Metal1")
+    areas = _antennas(layout, cell, labels, {net: directions[net] for net in ports})
 
     lines = [
         f"MACRO {name}",
@@ -79,6 +126,10 @@ def abstract(gds_path, name, ports, directions):
         lines.append(f"    USE {POWER.get(net, 'SIGNAL')} ;")
         if net in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+        elif directions[net] == "INPUT":
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {areas[net]} LAYER Metal1 ;"]
+        elif directions[net] == "OUTPUT":
+            lines.append(f"    ANTENNADIFFAREA {areas[net]} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for box in sorted(pins[net], key=lambda b: (b.bottom, b.left, b.top, b.right)):
             lines.append(f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
