@@ -10,9 +10,9 @@ tumol_oai21a_1, tumol_oai21b_1, tumol_nand4a_1, tumol_nand4b_1, tumol_nor4a_1
 and tumol_nor4b_1. Their schematics use the sizes of TUMOL Architecture,
 section 1.3, and their layout and LEF are drawn by the tumol generator.
 ``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original
-and pex on all eight cells, and its faults check catches both planted layout
-faults by lvs. The generator's unit tests are in tests/. Liberty, Verilog, the
-benches and the block are not built.
+and pex on all eight cells, and its faults check catches all four planted
+layout faults by lvs. The generator's unit tests are in tests/. Liberty,
+Verilog, the benches and the block are not built.
 
 The work still open is held in issue-sized steps. Issue 3 characterises the
 cells (Liberty, Verilog, logic and arcs at typ_1p20V_25C and
@@ -112,15 +112,16 @@ will cover it. Pending rows are those of the sign-off pending list.
        "lvs (or logic)" is not one check.
      - medium
      - Section 7
-     - ``signoff`` faults. Both patches change the layout source only
-       (tumol/build.py for the A1 and B1 swap on AOI21, tumol/route.py for the
-       precharge drain contacts of tumol_nand4a_1 and tumol_nor4b_1). Each
-       build is ``make layout`` on the patched cells, which redraws GDS and LEF
-       and nothing else, and each names lvs. Both are caught by lvs.
-     - Nothing for the finding. Note that the check reports the first catch
-       of each patch (tumol_aoi21a_1 and tumol_nand4a_1), so the catch on the
-       second cell of each patch is not shown on its own. The fault builds
-       must stay layout-only once issue 3 adds characterisation to ``make``.
+     - ``signoff`` faults. The two faults of TUMOL Architecture, section 7,
+       are planted once in a cell of each type, as four [[fault]] entries
+       with a patch each: the A1 and B1 swap (tumol/build.py) on
+       tumol_aoi21a_1 and tumol_aoi21b_1, and the cut precharge drain
+       (tumol/route.py) on tumol_nand4a_1 and tumol_nor4b_1. Each build is
+       ``make layout`` on its one cell, which redraws GDS and LEF and nothing
+       else, and each names lvs on that cell. All four were caught by lvs in
+       ``signoff run`` on 2026-12-22.
+     - Nothing for the finding. The fault builds must stay layout-only once
+       issue 3 adds characterisation to ``make``.
    * - 7
      - The CI split did not close. Single-arc ngspice runs and 30 chain runs
        came to about 55 of the 60 minutes.
