@@ -16,6 +16,18 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    """Build root with every cell of the library drawn once for the session."""
+    from tumol import build, cells
+    root = tmp_path_factory.mktemp("library")
+    for folder in ("cells", "signoff"):
+        shutil.copytree(REPO / folder, root / folder)
+    for name in cells.ORDER_ONE:
+        build.build(name, root)
+    return root
+
+
 @pytest.fixture
 def make_root(tmp_path):
     """Build root holding a copy of cells/, with one schematic replaced or removed."""
@@ -32,5 +44,5 @@ def make_root(tmp_path):
 
 def written(root, cell):
     """Views of one cell found under a build root."""
-    views = [root / "build" / "gds" / f"{cell}.gds", root / "lef" / f"{cell}.lef"]
+    views = [root / "build" / "gds" / f"{cell}.gds", root / "build" / "lef" / f"{cell}.lef"]
     return [view for view in views if view.exists()]

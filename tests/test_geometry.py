@@ -87,3 +87,31 @@ def test_width_strap_beyond_activ():
 def test_width_ignores_contact_of_uncontacted_region():
     region = _region(x1=1000, contacted=False, contact_x=4000)
     assert _both_orders([_gate(400)], [region]) == geometry.site_width(1000 + tech.EDGE_ACTIV)
+
+
+# --------------------------------------------------------------------------
+# Left end of an island against the cell's side
+# --------------------------------------------------------------------------
+
+def _left_end(step):
+    gate = geometry.Gate(column=0, net="A", rows={"n": 740})
+    region = geometry.Region(row="n", net="Y", left=None, right=0, height=740, contacted=True)
+    region.step_right = step
+    geometry._compact("case", [gate], [region])
+    return gate, region
+
+
+@pytest.mark.parametrize("step", [False, True])
+def test_left_end_activ_governs(step):
+    gate, region = _left_end(step)
+    assert region.x0 == tech.EDGE_ACTIV
+    assert region.contact_x - tech.STRAP_WIDTH // 2 > tech.EDGE_METAL1
+
+
+@pytest.mark.parametrize("step", [False, True])
+def test_left_end_strap_governs(monkeypatch, step):
+    # With the Activ edge rule relaxed, the strap's clearance sets the gate.
+    monkeypatch.setattr(tech, "EDGE_ACTIV", 0)
+    gate, region = _left_end(step)
+    assert region.contact_x - tech.STRAP_WIDTH // 2 == tech.EDGE_METAL1
+    assert region.x0 > 0

@@ -128,3 +128,22 @@ def test_edited_schematic_refused(cell, old, new, message):
     text = _edit(cell, old, new)
     with pytest.raises(netlist.SchematicError, match=message):
         netlist.parse(text, cell)
+
+
+# --------------------------------------------------------------------------
+# Port list of the .subckt line
+# --------------------------------------------------------------------------
+
+SUBCKT = ".subckt tumol_aoi21a_1 A1 A2 B1 CLK Y VDD VSS"
+
+
+def test_one_port_read_and_refused():
+    text = _edit(AOI21A, SUBCKT, ".subckt tumol_aoi21a_1 A1")
+    with pytest.raises(netlist.SchematicError, match="ports A1, expected A1 A2 B1 CLK Y VDD VSS"):
+        netlist.parse(text, AOI21A)
+
+
+def test_no_port_refused():
+    text = _edit(AOI21A, SUBCKT, ".subckt tumol_aoi21a_1")
+    with pytest.raises(netlist.SchematicError, match="expected '.subckt tumol_aoi21a_1 ...'"):
+        netlist.parse(text, AOI21A)
