@@ -17,17 +17,16 @@ Widths, areas and transistor counts are listed in doc/datasheet.rst.
 
 ## 2. Requirements
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of requirements.txt, and GNU make. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, and GNU make. `make` creates a virtual environment in build/venv from requirements.txt the first time, and again whenever requirements.txt changes, and runs every Python step from it. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
 
 ## 3. Use
 
-The two commands below build the library and test it.
+The two commands below set up the Python environment, build the library and test it.
 
-    pip install -r requirements.txt
     make
     make test
 
-`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract to lef/CELL.lef. `make test` runs the generator's unit tests and then `signoff run signoff/tumol.toml`. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`.
+`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. `make test` runs the generator's unit tests and then `signoff run signoff/tumol.toml`, which holds the committed lef/ to build/lef/. After a change to the layout, `make views` copies build/lef/ to lef/ for the commit. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`.
 
 ## 4. Layout
 
@@ -35,7 +34,7 @@ The two commands below build the library and test it.
 |---|---|
 | cells/ | schematics, written apart from the layout |
 | tumol/ | layout generator |
-| lef/ | LEF abstracts, generated from the GDS |
+| lef/ | LEF abstracts, generated from the GDS and copied from build/lef/ by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, CI budget |
