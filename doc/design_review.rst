@@ -206,3 +206,64 @@ the sign-off pending list. The cases are listed below.
      - not built yet
      - Section 5, rule (c)
      - plan:review:dynamic_wiring_structure
+
+4. Survivors of a random draw
+=============================
+
+Twenty random single-token changes of tumol/ (seed 20261222) were run through
+``make layout``, the unit tests and the drawn checks of ``signoff``, and nine
+of them went unnoticed. Each of the nine was applied again to a scratch clone
+of commit f17be61, never to the product, and run through ``make layout``,
+``make unit`` and ``signoff run signoff/tumol.toml --only drawn,rebuilt`` on
+2026-12-22. The results are listed below. Changes 3, 4, 5, 7 and 9 leave all
+eight GDS files byte-equal, so only a unit test can see them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Change
+     - Caught by
+   * - 1
+     - tumol/tech.py: ``EDGE_ACTIV = 105`` to ``115``
+     - ``signoff`` rebuilt on all eight LEF files, lef on six cells and
+       abutment. tumol_nand4a_1 and tumol_nor4b_1 grow by one site and the
+       shapes of the others move, so the committed LEF no longer fits the
+       GDS.
+   * - 2
+     - tumol/draw.py: the VDD pin box ``rail_top + tech.RAIL_HALF`` to
+       ``rail_top - tech.RAIL_HALF``
+     - tests/test_pins.py on all eight cells (the VDD pin shape has no area).
+   * - 3
+     - tumol/geometry.py: ``tech.EDGE_METAL1 + tech.STRAP_WIDTH // 2`` to
+       ``-`` in the left need of a contacted island end
+     - tests/test_geometry.py, ``test_left_end_strap_governs``.
+   * - 4
+     - tumol/geometry.py: the middle ``+`` of
+       ``+ R["Cnt.a"] // 2 + _offset(region, "right") + tech.GATE_HALF)`` to
+       ``-``
+     - tests/test_geometry.py, ``test_left_end_strap_governs``.
+   * - 5
+     - tumol/geometry.py: the same line with ``R["Cnt.a"] // 2`` to ``// 3``
+     - tests/test_geometry.py, ``test_left_end_strap_governs``.
+   * - 6
+     - tumol/place.py: ``(index, slot.left != slot.device.source)`` to ``==``
+     - ``signoff`` rebuilt and lef on tumol_aoi21b_1, whose second placement
+       is then tried in place of the first.
+   * - 7
+     - tumol/netlist.py: ``len(words) < 3`` to ``< 4`` on the .subckt line
+     - tests/test_netlist.py, ``test_one_port_read_and_refused``.
+   * - 8
+     - tumol/route.py: ``-4 * half_w`` to ``-5 * half_w`` in the gate pad cost
+     - ``signoff`` rebuilt on all eight LEF files and lef on six cells.
+   * - 9
+     - tumol/tech.py: ``NWELL_BOTTOM = 1750`` to ``1740``
+     - tests/test_rows.py on all eight cells (NWell no longer lines up with
+       the kit cell compared).
+
+In changes 3, 4 and 5 the clearance of the first Metal1 strap from the cell's
+left side is always smaller than that of the Activ end, by 85 nm with the
+present rules, so the altered term never sets a gate position. The test
+relaxes the Activ edge distance to zero, so that the strap term governs, and
+requires the strap to end exactly 0.09 um from the side.
