@@ -45,7 +45,7 @@ def pin_faults(gds, name, ports):
     pins = {net: [] for net in ports}
     for shape in cell.shapes(layer["Metal1.pin"]).each():
         box = db.Region(shape.polygon)
-        if box.area() <= 0 or shape.bbox().width() <= 0 or shape.bbox().height() <= 0:
+        if box.area() <= 0:
             faults.append(f"pin shape {shape.bbox()} has no area")
             continue
         nets = [net for net, region in owner.items() if (box - region).is_empty()]
