@@ -5,13 +5,14 @@
 SYSTEM_PYTHON ?= python3
 SIGNOFF       ?= signoff
 CELLS         ?=
+JOBS          ?= 0
 
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all layout views test unit signoff clean
+.PHONY: all layout extract lib verilog views test unit recheck signoff clean
 
-all: layout
+all: layout lib verilog
 
 # --------------------------------------------------------------------------
 # Python environment
@@ -38,10 +39,27 @@ $(VENV)/ready: requirements.txt
 layout: $(VENV)/ready
 	$(PYTHON) -m tumol.build $(CELLS)
 
-# Run before committing: the committed LEF is held to build/lef/ by signoff.
-views: layout
-	mkdir -p lef
+LIBRARY := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
+	from tumol.cells import ORDER_ONE; print(' '.join(ORDER_ONE))")
+
+extract: layout
+	mkdir -p build/extracted
+	printf '%s\n' $(or $(CELLS),$(LIBRARY)) | xargs -P 2 -I CELL \
+	    sh -c '$(SIGNOFF) extract signoff/tumol.toml CELL > build/extracted/CELL.log 2>&1 \
+	           || { cat build/extracted/CELL.log; exit 1; }'
+
+lib: extract
+	$(PYTHON) -m tumol.characterise --jobs $(JOBS) $(CELLS)
+
+verilog: lib
+	$(PYTHON) -m tumol.verilog build/lib/tumol_typ_1p20V_25C.lib build/verilog/tumol.v $(CELLS)
+
+# Run before committing: committed views are held to build/ by signoff.
+views: layout lib verilog
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/tumol.v verilog/
 
 # --------------------------------------------------------------------------
 # Tests
@@ -50,10 +68,13 @@ views: layout
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+recheck: lib
+	$(PYTHON) -m tumol.characterise.recheck --lib-dir lib
+
+signoff: layout lib verilog
 	$(SIGNOFF) run signoff/tumol.toml
 
-test: unit signoff
+test: unit recheck signoff
 
 clean:
 	rm -rf build
