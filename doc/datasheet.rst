@@ -115,4 +115,40 @@ product, and the figure of Y with the sum of ad and as on Y in the netlist
 that ``signoff extract`` writes. Both agreed exactly in the run of
 2026-12-22.
 
-Timing, power and leakage are not characterised yet.
+6. Timing and power views
+=========================
+
+The Liberty files lib/tumol_typ_1p20V_25C.lib and
+lib/tumol_slow_1p08V_125C.lib are written by ``make lib`` from the netlists
+that ``signoff extract`` draws out of each cell's layout, simulated in ngspice
+with the kit's PSP models (cornerMOSlv.lib, sections mos_tt and mos_ss). They
+follow the kit's conventions, which are listed in the following table.
+
+=========================  ===================================================
+item                       value
+=========================  ===================================================
+units                      ns, pF, pJ for internal energy, pW for leakage
+delay thresholds           50 % of VDD at input and output
+slew thresholds            20 % to 80 %, input driven by a straight ramp
+table indices              input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF
+table size                 7 by 7, the kit's own indices
+largest load and slew      0.3 pF on Y, 2.5074 ns on every input
+=========================  ===================================================
+
+Each cell's function is its CMOS function F, and every data arc is measured
+with CLK at its static level (high for Type A, low for Type B). Where more than
+one state of the other inputs lets a pin move Y (B1 of the AOI21 and OAI21
+cells), every such state is simulated at 0.3294 ns and 0.0648 pF, and the
+whole table is measured in the slowest one. The arcs carry no ``when``
+condition, so each table covers every state it allows. CLK has a capacitance
+and an internal energy, measured with the data inputs holding Y at its
+precharge level, and no timing arc. Leakage is given for every legal state of
+the data inputs and CLK (17 to 31 states a cell) and the cell's leakage is
+their mean.
+
+The Verilog models in verilog/tumol.v state each cell's function F and one
+specify delay for each edge of each data input, read from the typical
+Liberty file at 0.0966 ns input slew and 0.0234 pF load.
+
+The delay, capacitance and energy of each cell beside those of its kit cell
+are given in the generated tables of doc/characterisation.rst.

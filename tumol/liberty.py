@@ -70,6 +70,8 @@ def parse(text):
         following = tokens[position] if position < len(tokens) else None
         if following == ("mark", ":"):
             position += 1
+            if tokens[position][0] == "mark":
+                raise LibertyError(f"attribute {word} has no value")
             value = tokens[position][1]
             position += 1
             if position < len(tokens) and tokens[position] == ("mark", ";"):
@@ -118,7 +120,10 @@ def read(path):
 
 
 def numbers(text):
-    return [float(word) for word in text.replace(",", " ").split()]
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"'{text}' is not a list of numbers") from None
 
 
 class Table:

@@ -4,6 +4,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 from . import cells as library
@@ -16,11 +17,15 @@ SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 
 
-def expression(function):
-    """Verilog form of a Liberty function of ! & | and parentheses."""
+def expression(function, pins=None):
+    """Verilog form of a Liberty function of ! & | and parentheses over the pins."""
     allowed = set("!&|() ") | set("ABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789_")
     if not function or set(function) - allowed:
         raise liberty.LibertyError(f"function '{function}' is not one of ! & | over pins")
+    names = set(re.findall(r"[A-Z_][A-Z0-9_]*", function))
+    if pins is not None and names - set(pins):
+        raise liberty.LibertyError(f"function '{function}' names {' '.join(sorted(names - set(pins)))}, "
+                                   f"which is no input")
     return function.replace("!", "~")
 
 
@@ -37,7 +42,7 @@ def module(cell, group):
         "  output Y;",
         "  wire value;",
         "",
-        f"  assign value = {expression(function)};",
+        f"  assign value = {expression(function, cell.inputs)};",
         "  buf (Y, value);",
         "",
         "  specify",

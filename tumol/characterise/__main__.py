@@ -165,13 +165,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     names = arguments.cells or library.ORDER_ONE
+    out = pathlib.Path(arguments.root) / arguments.out
     try:
         corners = spice.corners(arguments.root)
+
+        # Files of an earlier run go first, so a failed run leaves none behind
+        for corner in corners:
+            (out / f"tumol_{corner.name}.lib").unlink(missing_ok=True)
+
         figures = characterise(arguments.root, names, corners, arguments.jobs or workers_available())
-        for path in write(arguments.root, names, corners, figures, pathlib.Path(arguments.root) / arguments.out):
+        for path in write(arguments.root, names, corners, figures, out):
             print(f"characterise: wrote {path}")
     except (spice.SpiceError, measure.MeasureError, logic.LogicError, grid.GridError,
-            FileNotFoundError, ValueError, KeyError) as error:
+            concurrent.futures.process.BrokenProcessPool, FileNotFoundError, ValueError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

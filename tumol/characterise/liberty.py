@@ -101,8 +101,11 @@ def cell_group(cell, width_um, figures):
     energies per edge (7 values, pJ) and 'leakage' as (state, pW) pairs.
     """
     leakage = figures["leakage"]
-    if len(leakage) < 3:
-        raise ValueError(f"{cell.name}: {len(leakage)} leakage states, at least 3 are needed")
+    distinct = {logic.condition(state) for state, _ in leakage}
+    if len(distinct) != len(leakage):
+        raise ValueError(f"{cell.name}: a leakage state is listed twice")
+    if len(distinct) < 3:
+        raise ValueError(f"{cell.name}: {len(distinct)} leakage states, at least 3 are needed")
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {width_um * HEIGHT_UM:.6g};",
              f"    cell_leakage_power : {sum(value for _, value in leakage) / len(leakage):.6g};"]

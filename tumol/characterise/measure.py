@@ -60,7 +60,9 @@ def crossing(times, values, level, direction, after=0.0):
         now = sign * (values[index] - level)
         if before < 0 <= now:
             share = -before / (now - before)
-            return times[index - 1] + share * (times[index] - times[index - 1])
+            moment = times[index - 1] + share * (times[index] - times[index - 1])
+            if moment >= after:
+                return moment
     raise MeasureError(f"no {direction} through {level:.4g} after {after:.4g} s")
 
 
@@ -125,7 +127,9 @@ def supply_energy(times, current, vdd, begin, middle, end):
     ngspice gives a source's current into its positive node, so a supply
     that delivers charge reads negative.  Leakage before the edge is the
     current at begin, and after it the current at end, so both ends of the
-    window must be quiet.
+    window must be quiet.  The leakage is taken to change at middle; where
+    the output moves later, the error is the change of leakage times that
+    lag, below 1e-21 J for these cells.
     """
     drawn = -vdd * integral(times, current, begin, end)
     before = value_at(times, current, begin)
