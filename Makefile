@@ -60,6 +60,7 @@ views: layout lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/tumol.v verilog/
+	$(PYTHON) -m tumol.datasheet --lib-dir lib --out doc/characterisation.rst
 
 # --------------------------------------------------------------------------
 # Tests

@@ -93,12 +93,25 @@ def test_delay_and_transition_by_hand(tmp_path, direction):
             for time, a, y in zip(times, _ramp(times, *source), _ramp(times, *target))]
     path = tmp_path / "point0.txt"
     path.write_text(_wrdata(["time", "v(A)", "v(y)", "i(vvdd)", "i(v_A)"], rows))
+    (tmp_path / "point0.end.txt").write_text(_wrdata(["vdd", "i(vvdd)"], [[VDD, 0.0]]))
 
     arc = decks.arcs(cells.cell(CELL), "A", direction)[0]
     result = decks.measure_arc(arc, CORNER, path, (grid.SLEWS[0], grid.LOADS[0], 5.0))
     assert arc.output == ("fall" if direction == "rise" else "rise")
     assert result["delay"] == pytest.approx(delay, rel=1e-9)
     assert result["transition"] == pytest.approx(transition, rel=1e-9)
+
+
+def test_missing_end_point_fails(tmp_path):
+    times = [index * 0.05 for index in range(101)]
+    source, target, _, _ = RAMPS["rise"]
+    rows = [[time * NANO, a, y, 0.0, 0.0]
+            for time, a, y in zip(times, _ramp(times, *source), _ramp(times, *target))]
+    path = tmp_path / "point0.txt"
+    path.write_text(_wrdata(["time", "v(A)", "v(y)", "i(vvdd)", "i(v_A)"], rows))
+    arc = decks.arcs(cells.cell(CELL), "A", "rise")[0]
+    with pytest.raises(measure.MeasureError, match="no output"):
+        decks.measure_arc(arc, CORNER, path, (grid.SLEWS[0], grid.LOADS[0], 5.0))
 
 
 def test_crossing_before_start_is_passed_over():

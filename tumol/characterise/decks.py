@@ -2,6 +2,7 @@
 # decks.py    ngspice decks of the characteriser and their measurements
 # ==========================================================================
 
+import pathlib
 from dataclasses import dataclass
 
 from . import grid, logic, measure, spice
@@ -92,6 +93,10 @@ def arc_deck(cell, corner, netlist, runs):
             f"alter cload {load * PICO:.6g}",
             f"tran {stop * NANO / STEPS:.6g} {stop * NANO:.6g}",
             f"wrdata point{index}.txt v({arc.pin}) v(y) i(vvdd) i(v_{arc.pin})",
+            f"alter @v_{arc.pin}[pwl] = [ 0 {(1 - levels[arc.pin]) * vdd:g} {begin:g} "
+            f"{(1 - levels[arc.pin]) * vdd:g} ]",
+            "op",
+            f"wrdata point{index}.end.txt i(vvdd)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -130,7 +135,8 @@ def measure_arc(arc, corner, path, point):
             "transition": measure.transition(times, target, vdd, out) / NANO,
             "end": (measure.crossing(times, target, (0.9 if out == "rise" else 0.1) * vdd, out) - middle) / NANO,
         }
-        energy = measure.supply_energy(times, supply, vdd, times[0], middle, times[-1])
+        after = measure.column(measure.read_waves(_end_path(path)), "i(vvdd)", path)[0]
+        energy = measure.supply_energy(times, supply, vdd, times[0], middle, times[-1], supply[0], after)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
     if out == "rise":
@@ -138,6 +144,12 @@ def measure_arc(arc, corner, path, point):
     result["energy"] = energy / PICO
     result["charge"] = measure.pin_charge(times, driver, times[0], times[-1])
     return result
+
+
+def _end_path(path):
+    """Operating point written after a transient, in its final state."""
+    path = pathlib.Path(path)
+    return path.with_name(path.stem + ".end.txt")
 
 
 def table_runs(arc, probe):
@@ -191,6 +203,7 @@ def clock_deck(cell, corner, netlist):
             f"tran {stop / STEPS:.6g} {stop:.6g}",
             f"wrdata point{index}.txt v(clk) v(y) i(vvdd) i(vclk)",
         ]
+    lines += [f"alter @vclk[pwl] = [ 0 {active:g} {begin:g} {active:g} ]", "op", "wrdata active.txt i(vvdd)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -210,9 +223,12 @@ def measure_clock(cell, corner, path, slew):
     split = (grid.START_NS + grid.ramp(slew) + CLOCK_SETTLE_NS) * NANO
     result = {}
     try:
-        for direction, begin, end in ((first, times[0], split), (second, split, times[-1])):
+        static = supply[0]
+        active = measure.column(measure.read_waves(pathlib.Path(path).with_name("active.txt")), "i(vvdd)", path)[0]
+        windows = ((first, times[0], split, static, active), (second, split, times[-1], active, static))
+        for direction, begin, end, before, after in windows:
             middle = measure.crossing(times, clock, 0.5 * vdd, direction, begin)
-            energy = measure.supply_energy(times, supply, vdd, begin, middle, end)
+            energy = measure.supply_energy(times, supply, vdd, begin, middle, end, before, after)
             charge = measure.pin_charge(times, driver, begin, end)
             result[direction] = {"energy": energy / PICO, "charge": charge}
         if max(abs(value - held) for value in target) > 0.1 * vdd:

@@ -121,19 +121,21 @@ def value_at(times, values, moment):
     return values[-1]
 
 
-def supply_energy(times, current, vdd, begin, middle, end):
+def supply_energy(times, current, vdd, begin, middle, end, before=None, after=None):
     """Energy drawn from a supply from begin to end, less its leakage.
 
     ngspice gives a source's current into its positive node, so a supply
-    that delivers charge reads negative.  Leakage before the edge is the
-    current at begin, and after it the current at end, so both ends of the
-    window must be quiet.  The leakage is taken to change at middle; where
-    the output moves later, the error is the change of leakage times that
-    lag, below 1e-21 J for these cells.
+    that delivers charge reads negative.  The leakage currents before and
+    after the edge are best given from operating points: the current of the
+    last time point rings by up to a microampere under trapezoidal
+    integration, which over a long window is several femtojoules.  Without
+    them the currents at begin and end are taken.  The leakage is taken to
+    change at middle; where the output moves later, the error is the change
+    of leakage times that lag, below 1e-21 J for these cells.
     """
     drawn = -vdd * integral(times, current, begin, end)
-    before = value_at(times, current, begin)
-    after = value_at(times, current, end)
+    before = value_at(times, current, begin) if before is None else before
+    after = value_at(times, current, end) if after is None else after
     leakage = -vdd * (before * (middle - begin) + after * (end - middle))
     return drawn - leakage
 
