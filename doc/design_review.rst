@@ -9,14 +9,14 @@ The library holds the eight order-1 cells tumol_aoi21a_1, tumol_aoi21b_1,
 tumol_oai21a_1, tumol_oai21b_1, tumol_nand4a_1, tumol_nand4b_1, tumol_nor4a_1
 and tumol_nor4b_1. Their schematics use the sizes of TUMOL Architecture,
 section 1.3, and their layout and LEF are drawn by the tumol generator.
-``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original
-and pex on all eight cells, and its faults check catches all four planted
-layout faults by lvs. The generator's unit tests are in tests/. Liberty,
-Verilog, the benches and the block are not built.
+The characteriser writes their Liberty files at typ_1p20V_25C and
+slow_1p08V_125C, and the Verilog models are generated from the typical one.
+``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original,
+pex, liberty, logic, arcs and rebuilt on all eight cells, and its faults check
+catches all four planted layout faults by lvs. The unit tests are in tests/.
+The benches and the block are not built.
 
-The work still open is held in issue-sized steps. Issue 3 characterises the
-cells (Liberty, Verilog, logic and arcs at typ_1p20V_25C and
-slow_1p08V_125C). Issue 4 builds the block of TUMOL Architecture, section 6
+The work still open is held in issue-sized steps. Issue 4 builds the block of TUMOL Architecture, section 6
 (netlist, place and route, static-mode timing). Dynamic-mode timing and the
 post-route critical-path decks of the block follow issue 4 as a step of their
 own. The 20-stage chain, the fast corner, Monte Carlo hold analysis, the
@@ -62,12 +62,20 @@ will cover it. Pending rows are those of the sign-off pending list.
        CLK falling).
      - high
      - Sections 1.2 and 4
-     - Nothing. No Liberty or Verilog exists (pending rows tumol:liberty,
-       tumol:arcs and tumol:logic).
-     - Issue 3 signs off tumol_nor4a_1 alone with
-       ``signoff run --only liberty,logic,arcs`` before the other cells are
-       characterised. If ``signoff`` cannot serve the form, the item becomes a
-       pending row whose reason starts with 'tool:'.
+     - ``signoff`` liberty, logic and arcs. The first characterised cell,
+       tumol_nor4a_1, was signed off alone with
+       ``signoff run --only liberty,logic,arcs`` on a scratch copy of the
+       project on 2026-12-22, with its function F, its legal and precharge
+       keys and CLK without an arc. All three checks passed, and the other
+       seven cells were characterised after it. In the run of all eight cells
+       (see the closing of issue 3) the three checks pass at both corners.
+       With the precharge key set, ``signoff`` takes the data inputs as
+       monotonic while CLK evaluates and leaves out the static-mode edge in
+       which Y moves towards its precharge level and the energy of Y.
+       ``make recheck`` simulates those figures a second time at one grid
+       point (pending row tool:arcs:static_mode).
+     - Nothing for the DML form. The precharge timing is a bench figure of
+       the chain step (plan:bench:chain20).
    * - 3
      - Stages of the 20-stage chain do not precharge together. Each stage
        fights its predecessor until that one has precharged, so precharge
@@ -120,8 +128,8 @@ will cover it. Pending rows are those of the sign-off pending list.
        ``make layout`` on its one cell, which redraws GDS and LEF and nothing
        else, and each names lvs on that cell. All four were caught by lvs in
        ``signoff run`` on 2026-12-22.
-     - Nothing for the finding. The fault builds must stay layout-only once
-       issue 3 adds characterisation to ``make``.
+     - Nothing for the finding. ``make layout`` stays layout-only, and
+       characterisation is the separate target ``make lib``.
    * - 7
      - The CI split did not close. Single-arc ngspice runs and 30 chain runs
        came to about 55 of the 60 minutes.

@@ -14,7 +14,7 @@ from conftest import REPO
 from tumol import cells, liberty as reader, verilog
 from tumol.characterise import __main__ as command, decks, grid, liberty, logic, measure, spice
 
-PDK_ROOT = "/opt/pdk"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELL = "tumol_nor4a_1"
 VDD = 1.2
 CORNER = spice.Corner("typ_1p20V_25C", "tt", VDD, 25.0)
@@ -185,12 +185,19 @@ def test_garbled_wrdata_refused(tmp_path, kind, message):
 
 
 @pytest.fixture
-def root(tmp_path):
-    """Run root with copies of the limits, one extracted netlist and one LEF."""
+def root(tmp_path, library):
+    """Run root with the limits, the cell's drawn LEF and a stand-in netlist.
+
+    ngspice is replaced in every test that uses it, so the netlist only has
+    to exist.
+    """
     root = tmp_path / "root"
-    for part in ("signoff/tumol.limits.toml", f"build/extracted/{CELL}.spice", f"build/lef/{CELL}.lef"):
+    for source, part in ((REPO, "signoff/tumol.limits.toml"), (library, f"build/lef/{CELL}.lef")):
         (root / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(REPO / part, root / part)
+        shutil.copy(source / part, root / part)
+    netlist = root / "build" / "extracted" / f"{CELL}.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(f".subckt {CELL} A B C D CLK Y VDD VSS\n.ends {CELL}\n")
     return root
 
 

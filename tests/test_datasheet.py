@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import REPO
 from tumol import datasheet, liberty
 
 TYPICAL = "typ_1p20V_25C"
@@ -158,3 +159,9 @@ def test_missing_arc():
     group = liberty.cells(liberty.parse(library("small", [cell("open", {"A": 0.002})])))["open"]
     with pytest.raises(liberty.LibertyError, match="no timing group from A"):
         datasheet.figures(group, ("A",), 0.0966, 0.0086)
+
+
+def test_committed_tables_are_written_anew_equal(tmp_path, monkeypatch):
+    monkeypatch.chdir(REPO)
+    out = datasheet.write("lib", tmp_path / "characterisation.rst")
+    assert out.read_text() == (REPO / "doc" / "characterisation.rst").read_text()

@@ -17,7 +17,7 @@ Widths, areas and transistor counts are listed in doc/datasheet.rst.
 
 ## 2. Requirements
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, and GNU make. `make` creates a virtual environment in build/venv from requirements.txt the first time, and again whenever requirements.txt changes, and runs every Python step from it. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make, ngspice, and the `signoff` command, whose `signoff extract` draws the netlists that are characterised. `make` creates a virtual environment in build/venv from requirements.txt the first time, and again whenever requirements.txt changes, and runs every Python step from it. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
 
 ## 3. Use
 
@@ -26,15 +26,17 @@ The two commands below set up the Python environment, build the library and test
     make
     make test
 
-`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. `make test` runs the generator's unit tests and then `signoff run signoff/tumol.toml`, which holds the committed lef/ to build/lef/. After a change to the layout, `make views` copies build/lef/ to lef/ for the commit. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`.
+`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. It then extracts each layout with `signoff extract`, characterises the extracted netlists in ngspice at the typical and slow corners into build/lib/, and writes the Verilog models to build/verilog/tumol.v. `make test` runs the unit tests, `make recheck` (a second simulation of the Liberty figures that `signoff` leaves out, listed in signoff/pending) and then `signoff run signoff/tumol.toml`, which holds the committed lef/, lib/ and verilog/ to those just built. After a change to the layout or the characteriser, `make views` copies the built views into lef/, lib/ and verilog/ and writes doc/characterisation.rst for the commit. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`, and `make lib JOBS=4` sets the number of ngspice processes (by default one for each core).
 
 ## 4. Layout
 
 | folder | contents |
 |---|---|
 | cells/ | schematics, written apart from the layout |
-| tumol/ | layout generator |
+| tumol/ | layout generator, characteriser (tumol/characterise/), Verilog and datasheet writers |
 | lef/ | LEF abstracts, generated from the GDS and copied from build/lef/ by `make views` |
+| lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, copied from build/lib/ by `make views` |
+| verilog/ | Verilog models of every cell, copied from build/verilog/ by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, CI budget |
+| doc/ | datasheet, timing tables against the kit, design review table, CI budget |
