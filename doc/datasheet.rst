@@ -151,4 +151,12 @@ specify delay for each edge of each data input, read from the typical
 Liberty file at 0.0966 ns input slew and 0.0234 pF load.
 
 The delay, capacitance and energy of each cell beside those of its kit cell
-are given in the generated tables of doc/characterisation.rst.
+are given in the generated tables of doc/characterisation.rst. They were
+written by ``python -m tumol.datasheet`` from lib/ as committed in 01eb871 on
+2026-12-22, which the CI run of 081ac8c characterised again and found equal
+within the 1 % that ``signoff`` rebuilt allows. At that point the Type A
+cells rise 2.5 to 3.0 times slower than their kit cells at the typical corner
+and the Type B cells fall 1.8 to 2.1 times slower, because the network in
+parallel with the precharge device is of minimum width. The other edge is 13
+to 28 % faster than the kit cell's, and the internal energy is 0.56 to 0.80
+times the kit cell's.

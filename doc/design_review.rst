@@ -12,8 +12,9 @@ section 1.3, and their layout and LEF are drawn by the tumol generator.
 The characteriser writes their Liberty files at typ_1p20V_25C and
 slow_1p08V_125C, and the Verilog models are generated from the typical one.
 ``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original,
-pex, liberty, logic, arcs and rebuilt on all eight cells, and its faults check
-catches all four planted layout faults by lvs. The unit tests are in tests/.
+pex, liberty, logic, arcs and rebuilt on all eight cells. Its faults check
+catches the four planted layout faults by lvs and a planted characteriser
+fault (each table measured in its fastest side state) by arcs. The unit tests are in tests/.
 The benches and the block are not built.
 
 The work still open is held in issue-sized steps. Issue 4 builds the block of TUMOL Architecture, section 6
@@ -135,14 +136,14 @@ will cover it. Pending rows are those of the sign-off pending list.
        came to about 55 of the 60 minutes.
      - medium
      - Sections 4, 5.2 and 8
-     - In part. The CI budget records the measured time of each stage that
-       exists (set-up, unit tests, layout, sign-off, 175 s in all on two
-       cores). There is no characteriser or chain yet.
-     - Issue 3 runs one ngspice process per table, finds the slowest side
-       state at one grid point and records the measured characterisation
-       time (at most 4 minutes on 2 cores) in the project's CI budget. The
-       chain step keeps only the reference's chain in CI, with the AOI21 and
-       OAI21 chains under ``make study``. Each later step adds its own
+     - In part. The characteriser runs one ngspice process for each table,
+       with the slowest side state found at one grid point. In the CI run of
+       commit 081ac8c on 2026-12-22 (fresh clone, two cores) it took 119 s
+       for eight cells at two corners, and the whole of ``make test`` took
+       517 s. The CI budget records each stage of that run. There is no
+       chain yet.
+     - The chain step keeps only the reference's chain in CI, with the AOI21
+       and OAI21 chains under ``make study``. Each later step adds its own
        measured stage to the CI budget.
    * - 8
      - Only six Metal1 track centres between the rails are legal next to
