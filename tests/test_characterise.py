@@ -245,6 +245,18 @@ def test_ngspice_error_line_fails(tmp_path, kit, monkeypatch):
         spice.run(tmp_path / "run", "* stand-in\n.end\n")
 
 
+def test_hung_ngspice_fails(tmp_path, kit, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nsleep 5\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "TIMEOUT_S", 1)
+    with pytest.raises(spice.SpiceError, match="ran past 1 s"):
+        spice.run(tmp_path / "run", "* stand-in\n.end\n")
+
+
 def test_real_ngspice_error_fails(tmp_path, kit):
     # ngspice exits 0 on an unknown vector, so only its log line shows the failure
     deck = "* unknown vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nwrdata out.txt v(nowhere)\n.endc\n.end\n"

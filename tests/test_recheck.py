@@ -265,3 +265,25 @@ def test_unsettled_output_fails():
                 "leakage_high": 0.0, "leakage_low": 0.0, "charge_fall": 0.0, "charge_rise": 0.0}
     with pytest.raises(recheck.RecheckError, match="y_middle"):
         recheck.figures(run, measured, 1.2)
+
+
+def test_each_edge_from_its_own_slowest_state():
+    cell = cells.cell(CELL)
+    point = recheck.Point("B1", 0.174, 0.039, 0.40, 0.30, 0.20, 0.10, 0.009)
+    planned = [recheck.Run("B1", tuple(dict(state, CLK=1).items()), 0.174, 0.039)
+               for state in ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1})]
+    base = {"transition": 3e-10, "transition_fall": 1e-10, "y_start": 0.0, "y_middle": 1.2, "y_end": 0.0,
+            "leakage_high": 0.0, "leakage_low": 0.0}
+
+    # First state slowest for Y rise, second for Y fall, then the other way round
+    rising_first = dict(base, delay=4e-10, delay_fall=1e-10, charge_fall=-(0.039e-12 * 1.2 + 5e-15 / 1.2),
+                        charge_rise=-(9e-15 / 1.2))
+    falling_first = dict(base, delay=3e-10, delay_fall=2e-10, charge_fall=-(0.039e-12 * 1.2 + 7e-15 / 1.2),
+                         charge_rise=-(4e-15 / 1.2))
+    for order in ((rising_first, falling_first), (falling_first, rising_first)):
+        made = recheck.items(cell, spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0), [point], planned, order)
+        found = {item.figure: item.simulated for item in made}
+        assert found["cell_rise"] == pytest.approx(0.4)
+        assert found["cell_fall"] == pytest.approx(0.2)
+        # Y rise energy 5 fJ from the first state, Y fall energy 4 fJ from the second
+        assert found["energy"] == pytest.approx(0.009)

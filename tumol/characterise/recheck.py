@@ -9,7 +9,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -49,8 +48,6 @@ OVERRUN_NS = 0.1
 
 # Y must sit within this share of VDD of its level at each window's end
 SETTLE_SHARE = 0.005
-
-TIMEOUT_S = 300
 
 FIGURES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "energy")
 MEASURES = ("delay", "transition", "delay_fall", "transition_fall", "charge_fall", "charge_rise", "y_start", "y_middle", "y_end",
@@ -291,22 +288,11 @@ def deck(cell, corner, netlist, planned):
 
 def simulate(folder, text):
     """Run one deck in its own folder and return ngspice's log."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     try:
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise RecheckError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RecheckError(f"{folder}: ngspice ran past {TIMEOUT_S} s") from None
-    if result.returncode != 0:
-        raise RecheckError(f"{folder}: ngspice exit code {result.returncode}")
-    return read_log(folder / "ngspice.log")
+        spice.run(folder, text)
+    except spice.SpiceError as error:
+        raise RecheckError(str(error)) from None
+    return read_log(pathlib.Path(folder) / "ngspice.log")
 
 
 def read_log(path):

@@ -12,6 +12,9 @@ KIT = "ihp-sg13g2"
 LIMITS = "signoff/tumol.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
+# Guard against a hung ngspice; a table takes a few seconds
+TIMEOUT_S = 300
+
 
 class SpiceError(RuntimeError):
     pass
@@ -76,9 +79,14 @@ def run(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder}: ngspice ran past {TIMEOUT_S} s") from None
     text = (folder / "ngspice.log").read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
