@@ -1,0 +1,360 @@
+# ==========================================================================
+# generate.py    DML netlist of the wakeup_match block
+# ==========================================================================
+
+import argparse
+import pathlib
+import re
+import sys
+
+GENERATOR = "block/generate.py"
+TOP = "wakeup_match"
+
+KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+TUMOL_LIB = "lib/tumol_typ_1p20V_25C.lib"
+
+WIDTH = 16
+REQUESTS = 7
+
+# Register clock: inverter, then the buffer whose output the SDC names
+CLOCK_INVERTER = "clock_inverter"
+CLOCK_ROOT     = "clock_root"
+
+# Clock nets of the two DML types
+CLOCK = {"A": "dml_clk_a", "B": "dml_clk_b"}
+
+# Evaluation gates: the kit cell and the data pin beside the DML clock
+EVALUATION = {"A": ("sg13g2_and2_1", "A", "B", "X"), "B": ("sg13g2_or2_1", "A", "B", "X")}
+
+OUTPUTS = {"Y", "X", "Q", "Q_N"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Netlist
+# --------------------------------------------------------------------------
+
+class Instance:
+    def __init__(self, name, cell, pins):
+        self.name = name
+        self.cell = cell
+        self.pins = dict(pins)
+
+    @property
+    def dml(self):
+        """'A' or 'B' for a TUMOL cell, None for a kit cell."""
+        match = re.fullmatch(r"tumol_[a-z0-9]+?([ab])_\d+", self.cell)
+        return match.group(1).upper() if match else None
+
+
+class Netlist:
+    def __init__(self, top):
+        self.top = top
+        self.inputs = []        # (name, width)
+        self.outputs = []
+        self.instances = []
+
+    def add(self, cell, name, **pins):
+        if any(instance.name == name for instance in self.instances):
+            raise NetlistError(f"instance {name} is added twice")
+        instance = Instance(name, cell, pins)
+        self.instances.append(instance)
+        return instance
+
+    def drivers(self):
+        """Driving instance and pin of every net driven by a cell."""
+        found = {}
+        for instance in self.instances:
+            for pin, net in instance.pins.items():
+                if pin in OUTPUTS:
+                    if net in found:
+                        raise NetlistError(f"net {net} has two drivers, {found[net][0].name} and {instance.name}")
+                    found[net] = (instance, pin)
+        return found
+
+    def cells(self):
+        return sorted({instance.cell for instance in self.instances})
+
+
+# --------------------------------------------------------------------------
+# Structure
+# --------------------------------------------------------------------------
+
+class Builder:
+    """Adds cells to a netlist, with one evaluation gate per source and type."""
+
+    def __init__(self, netlist):
+        self.netlist = netlist
+        self.gated = {}
+        self.count = {}
+
+    def name(self, stem):
+        self.count[stem] = self.count.get(stem, -1) + 1
+        return f"{stem}_{self.count[stem]}"
+
+    def gate(self, net, kind):
+        """Net that carries `net` into a DML input of the given type."""
+        if (net, kind) not in self.gated:
+            cell, data, clock, output = EVALUATION[kind]
+            gated = re.sub(r"\[(\d+)\]", r"_\1", net) + f"_e{kind.lower()}"
+            self.netlist.add(cell, self.name(f"eval_{kind.lower()}"), **{data: net, clock: CLOCK[kind], output: gated})
+            self.gated[(net, kind)] = gated
+        return self.gated[(net, kind)]
+
+    def dml(self, cell, output, **pins):
+        kind = cell[-3].upper()
+        pins = dict(pins, CLK=CLOCK[kind], Y=output)
+        self.netlist.add(cell, self.name(cell.replace("tumol_", "u_")), **pins)
+        return output
+
+    def kit(self, cell, output, **pins):
+        self.netlist.add(cell, self.name(cell.replace("sg13g2_", "g_")), **pins)
+        return output
+
+
+def register(netlist, name, d, q, qn=None):
+    pins = {"CLK": "clk_n", "D": d, "RESET_B": "rst_n", "Q": q}
+    if qn:
+        pins["Q_N"] = qn
+    netlist.add("sg13g2_dfrbp_1", name, **pins)
+
+
+def build():
+    """The wakeup_match block in static CMOS registers, kit gates and DML cells."""
+    netlist = Netlist(TOP)
+    netlist.inputs = [("clk", 1), ("rst_n", 1), ("fast", 1), ("rx_addr", WIDTH), ("rx_valid", 1),
+                      ("node_addr", WIDTH), ("req", REQUESTS)]
+    netlist.outputs = [("grant", REQUESTS + 1), ("wake", 1)]
+    make = Builder(netlist)
+
+    # Clocks: registers on the falling edge, DML clocks held static while fast = 0
+    netlist.add("sg13g2_inv_1", CLOCK_INVERTER, A="clk", Y="clk_inverted")
+    netlist.add("sg13g2_buf_1", CLOCK_ROOT, A="clk_inverted", X="clk_n")
+    make.kit("sg13g2_inv_1", "fast_n", A="fast", Y="fast_n")
+    make.kit("sg13g2_or2_1", CLOCK["A"], A="clk", B="fast_n", X=CLOCK["A"])
+    make.kit("sg13g2_nor2_1", CLOCK["B"], A="clk", B="fast_n", Y=CLOCK["B"])
+
+    # Launch registers
+    for bit in range(WIDTH):
+        register(netlist, f"rx_addr_q_reg_{bit}", f"rx_addr[{bit}]", f"rx_addr_q[{bit}]")
+        register(netlist, f"node_addr_q_reg_{bit}", f"node_addr[{bit}]", f"node_addr_q[{bit}]")
+    register(netlist, "rx_valid_q_reg", "rx_valid", "rx_valid_q")
+    for index in range(REQUESTS):
+        register(netlist, f"req_q_reg_{index}", f"req[{index}]", f"req_q[{index}]", f"req_qn[{index}]")
+
+    # Address trees: NAND4 B on each nibble, NOR4 A over the nibbles
+    equal = [make.kit("sg13g2_xnor2_1", f"equal_{bit}", A=f"rx_addr_q[{bit}]", B=f"node_addr_q[{bit}]",
+                      Y=f"equal_{bit}") for bit in range(WIDTH)]
+    ones = [f"rx_addr_q[{bit}]" for bit in range(WIDTH)]
+    trees = {}
+    for label, bits in (("own", equal), ("broadcast", ones)):
+        nibbles = []
+        for group in range(WIDTH // 4):
+            inputs = [make.gate(net, "B") for net in bits[4 * group:4 * group + 4]]
+            nibbles.append(make.dml("tumol_nand4b_1", f"{label}_miss_{group}",
+                                    **dict(zip("ABCD", inputs))))
+        trees[label] = make.dml("tumol_nor4a_1", label, **dict(zip("ABCD", nibbles)))
+
+    # Source 0 and the priority chain; none_K is B, any_K is A
+    source = ["match"] + [f"req_q[{index}]" for index in range(REQUESTS)]
+    source_n = [None] + [f"req_qn[{index}]" for index in range(REQUESTS)]
+    none_1 = make.dml("tumol_oai21b_1", "none_1", A1=trees["own"], A2=trees["broadcast"],
+                      B1=make.gate("rx_valid_q", "B"))
+    any_2 = make.dml("tumol_oai21a_1", "any_2", A1=none_1, A2=none_1, B1=make.gate(source_n[1], "A"))
+    none_3 = make.dml("tumol_aoi21b_1", "none_3", A1=make.gate(source[2], "B"), A2=make.gate(source[2], "B"),
+                      B1=any_2)
+    any_4 = make.dml("tumol_oai21a_1", "any_4", A1=none_3, A2=none_3, B1=make.gate(source_n[3], "A"))
+
+    # Sources 4 to 6 among themselves: none_45 is A, any_456 is B
+    none_45 = make.dml("tumol_aoi21a_1", "none_45", A1=make.gate(source[4], "A"), A2=make.gate(source[4], "A"),
+                       B1=make.gate(source[5], "A"))
+    any_456 = make.dml("tumol_oai21b_1", "any_456", A1=none_45, A2=none_45, B1=make.gate(source_n[6], "B"))
+
+    # Grants
+    grant = [None] * (REQUESTS + 1)
+    grant[0] = make.kit("sg13g2_inv_1", "grant_d_0", A=none_1, Y="grant_d_0")
+    grant[1] = make.kit("sg13g2_and2_1", "grant_d_1", A=source[1], B=none_1, X="grant_d_1")
+    grant[2] = make.dml("tumol_aoi21b_1", "grant_d_2", A1=make.gate(source_n[2], "B"),
+                        A2=make.gate(source_n[2], "B"), B1=any_2)
+    grant[3] = make.kit("sg13g2_and2_1", "grant_d_3", A=source[3], B=none_3, X="grant_d_3")
+    grant[4] = make.dml("tumol_aoi21b_1", "grant_d_4", A1=make.gate(source_n[4], "B"),
+                        A2=make.gate(source_n[4], "B"), B1=any_4)
+    lone_5 = make.kit("sg13g2_nand2b_1", "lone_5_n", A_N=source[4], B=source[5], Y="lone_5_n")
+    grant[5] = make.dml("tumol_aoi21b_1", "grant_d_5", A1=make.gate(lone_5, "B"), A2=make.gate(lone_5, "B"),
+                        B1=any_4)
+    above_6 = make.kit("sg13g2_nor2_1", "above_6_n", A=any_4, B=source_n[6], Y="above_6_n")
+    grant[6] = make.kit("sg13g2_and2_1", "grant_d_6", A=none_45, B=above_6, X="grant_d_6")
+    grant[7] = make.kit("sg13g2_nor3_1", "grant_d_7", A=any_4, B=any_456, C=source_n[7], Y="grant_d_7")
+
+    # Wake: sources 1 to 7 in NOR4 B, then NAND4 A with source 0
+    quiet_low = make.dml("tumol_nor4b_1", "quiet_1_4",
+                         **dict(zip("ABCD", [make.gate(source[index], "B") for index in (1, 2, 3, 4)])))
+    quiet_high = make.dml("tumol_nor4b_1", "quiet_5_7",
+                          **dict(zip("ABCD", [make.gate(source[index], "B") for index in (5, 6, 7, 7)])))
+    wake = make.dml("tumol_nand4a_1", "wake_d", A=none_1, B=quiet_low, C=quiet_high, D=quiet_high)
+
+    # Capture registers
+    for index in range(REQUESTS + 1):
+        register(netlist, f"grant_reg_{index}", grant[index], f"grant[{index}]")
+    register(netlist, "wake_reg", wake, "wake")
+    unload(netlist)
+    return netlist
+
+
+def unload(netlist):
+    """Leave open the Q_N pins that drive nothing."""
+    loads = {net for instance in netlist.instances for pin, net in instance.pins.items() if pin not in OUTPUTS}
+    for instance in netlist.instances:
+        if instance.pins.get("Q_N") not in loads | {None}:
+            del instance.pins["Q_N"]
+
+
+# --------------------------------------------------------------------------
+# Rules
+# --------------------------------------------------------------------------
+
+def library_pins(paths):
+    """Pins of every cell in the Liberty files, by cell name."""
+    cells = {}
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise NetlistError(f"Liberty file {path} is missing")
+        current = None
+        for line in path.read_text().splitlines():
+            cell = re.match(r'\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', line)
+            pin = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
+            if cell:
+                current = cell.group(1)
+                cells[current] = set()
+            elif pin and current:
+                cells[current].add(pin.group(1))
+        if not cells:
+            raise NetlistError(f"Liberty file {path} holds no cell")
+    return cells
+
+
+def check(netlist, pins):
+    """Reasons why the netlist breaks the library or the DML rules; empty if none."""
+    errors = []
+    for instance in netlist.instances:
+        if instance.cell not in pins:
+            errors.append(f"{instance.name}: cell {instance.cell} is not in the library")
+            continue
+        unknown = set(instance.pins) - pins[instance.cell]
+        if unknown:
+            errors.append(f"{instance.name}: {instance.cell} has no pin {' '.join(sorted(unknown))}")
+    try:
+        drivers = netlist.drivers()
+    except NetlistError as error:
+        return errors + [str(error)]
+
+    for instance in netlist.instances:
+        kind = instance.dml
+        if kind is None:
+            continue
+        if instance.pins.get("CLK") != CLOCK[kind]:
+            errors.append(f"{instance.name}: Type {kind} CLK is on {instance.pins.get('CLK')}, not {CLOCK[kind]}")
+        for pin, net in instance.pins.items():
+            if pin in ("CLK", "Y"):
+                continue
+            if net not in drivers:
+                errors.append(f"{instance.name}.{pin}: Type {kind} input {net} has no driver in the block")
+                continue
+            driver, _ = drivers[net]
+            if driver.dml == kind:
+                errors.append(f"{instance.name}.{pin}: Type {kind} input fed by Type {kind} output "
+                              f"of {driver.name}")
+            elif driver.dml is None and not evaluates(driver, kind):
+                errors.append(f"{instance.name}.{pin}: Type {kind} input {net} is fed by {driver.cell} "
+                              f"{driver.name}, not by a Type {kind} evaluation gate")
+    return errors
+
+
+def evaluates(instance, kind):
+    cell, data, clock, _ = EVALUATION[kind]
+    return instance.cell == cell and instance.pins.get(clock) == CLOCK[kind]
+
+
+# --------------------------------------------------------------------------
+# Verilog
+# --------------------------------------------------------------------------
+
+def declaration(direction, name, width):
+    return f"  {direction} {'[' + str(width - 1) + ':0] ' if width > 1 else ''}{name};"
+
+
+def verilog(netlist):
+    ports = [name for name, _ in netlist.inputs + netlist.outputs]
+    lines = [f"// Generated by {GENERATOR}; do not edit.",
+             f"module {netlist.top} ({', '.join(ports)});"]
+    lines += [declaration("input", name, width) for name, width in netlist.inputs]
+    lines += [declaration("output", name, width) for name, width in netlist.outputs]
+
+    ported = set(ports)
+    vectors = {}
+    scalars = set()
+    for instance in netlist.instances:
+        for net in instance.pins.values():
+            match = re.fullmatch(r"(\w+)\[(\d+)\]", net)
+            base = match.group(1) if match else net
+            if base in ported:
+                continue
+            if match:
+                vectors[base] = max(vectors.get(base, 0), int(match.group(2)) + 1)
+            else:
+                scalars.add(net)
+    lines += [declaration("wire", name, width) for name, width in sorted(vectors.items())]
+    lines += [declaration("wire", name, 1) for name in sorted(scalars)]
+    lines.append("")
+    for instance in netlist.instances:
+        connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
+        lines.append(f"  {instance.cell} {instance.name} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def expand(path):
+    return pathlib.Path(path.replace("$PDK_ROOT", _environment("PDK_ROOT")))
+
+
+def _environment(name):
+    import os
+    if not os.environ.get(name):
+        raise NetlistError(f"{name} is not set")
+    return os.environ[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the DML netlist of wakeup_match.")
+    parser.add_argument("--liberty", nargs="+", default=[KIT_LIB, TUMOL_LIB],
+                        help="Liberty files that hold every cell used")
+    parser.add_argument("--out", default="block/build/wakeup_match.v")
+    arguments = parser.parse_args(argv)
+    try:
+        netlist = build()
+        errors = check(netlist, library_pins([expand(path) for path in arguments.liberty]))
+    except NetlistError as error:
+        print(f"generate: {error}", file=sys.stderr)
+        return 1
+    if errors:
+        for error in errors:
+            print(f"generate: {error}", file=sys.stderr)
+        return 1
+    out = pathlib.Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(verilog(netlist))
+    dml = sorted(cell for cell in netlist.cells() if cell.startswith("tumol_"))
+    print(f"generate: {out}, {len(netlist.instances)} cells, {len(dml)} DML cell types")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
