@@ -93,6 +93,7 @@ block: layout netlist
 	ODB=$(FLOW_RESULTS)/6_final.odb $(OPENROAD) -exit -no_splash block/antenna.tcl > $(FLOW_WORK)/antenna.log 2>&1 \
 	    || { cat $(FLOW_WORK)/antenna.log; exit 1; }
 	tail -1 $(FLOW_WORK)/antenna.log
+	$(PYTHON) block/generate.py --check $(FLOW_RESULTS)/6_final.v
 	NETLIST=$(FLOW_RESULTS)/6_final.v $(YOSYS) -q -c block/equiv.tcl
 
 # Static mode at both corners, with parasitics extracted from the routed block

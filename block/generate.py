@@ -28,6 +28,10 @@ EVALUATION = {"A": ("sg13g2_and2_1", "A", "B", "X"), "B": ("sg13g2_or2_1", "A", 
 
 OUTPUTS = {"Y", "X", "Q", "Q_N"}
 
+# Cells that the flow may put in a net or swap in, by family
+BUFFER         = re.compile(r"sg13g2_(buf_\d+|dlygate4sd\d_1)")
+EVALUATION_ANY = {"A": re.compile(r"sg13g2_and2_\d+"), "B": re.compile(r"sg13g2_or2_\d+")}
+
 
 class NetlistError(ValueError):
     pass
@@ -256,27 +260,74 @@ def check(netlist, pins):
         kind = instance.dml
         if kind is None:
             continue
-        if instance.pins.get("CLK") != CLOCK[kind]:
-            errors.append(f"{instance.name}: Type {kind} CLK is on {instance.pins.get('CLK')}, not {CLOCK[kind]}")
+        clock, _ = behind_buffers(instance.pins.get("CLK"), drivers)
+        if clock != CLOCK[kind]:
+            errors.append(f"{instance.name}: Type {kind} CLK is on {clock}, not {CLOCK[kind]}")
         for pin, net in instance.pins.items():
             if pin in ("CLK", "Y"):
                 continue
-            if net not in drivers:
-                errors.append(f"{instance.name}.{pin}: Type {kind} input {net} has no driver in the block")
-                continue
-            driver, _ = drivers[net]
-            if driver.dml == kind:
+            source, driver = behind_buffers(net, drivers)
+            if driver is None:
+                errors.append(f"{instance.name}.{pin}: Type {kind} input {source} has no driver in the block")
+            elif driver.dml == kind:
                 errors.append(f"{instance.name}.{pin}: Type {kind} input fed by Type {kind} output "
                               f"of {driver.name}")
-            elif driver.dml is None and not evaluates(driver, kind):
-                errors.append(f"{instance.name}.{pin}: Type {kind} input {net} is fed by {driver.cell} "
+            elif driver.dml is None and not evaluates(driver, kind, drivers):
+                errors.append(f"{instance.name}.{pin}: Type {kind} input {source} is fed by {driver.cell} "
                               f"{driver.name}, not by a Type {kind} evaluation gate")
     return errors
 
 
-def evaluates(instance, kind):
-    cell, data, clock, _ = EVALUATION[kind]
-    return instance.cell == cell and instance.pins.get(clock) == CLOCK[kind]
+def behind_buffers(net, drivers):
+    """The net that drives `net` through any buffers, and its driving instance or None."""
+    seen = set()
+    while net in drivers and BUFFER.fullmatch(drivers[net][0].cell):
+        if net in seen:
+            raise NetlistError(f"net {net} is in a loop of buffers")
+        seen.add(net)
+        net = drivers[net][0].pins.get("A")
+    driver = drivers.get(net)
+    return net, driver[0] if driver else None
+
+
+def evaluates(instance, kind, drivers):
+    """Whether an AND (Type A) or OR (Type B) gate has the DML clock of its type on one input."""
+    if not EVALUATION_ANY[kind].fullmatch(instance.cell):
+        return False
+    inputs = [net for pin, net in instance.pins.items() if pin not in OUTPUTS]
+    return any(behind_buffers(net, drivers)[0] == CLOCK[kind] for net in inputs)
+
+
+# --------------------------------------------------------------------------
+# Routed netlist
+# --------------------------------------------------------------------------
+
+DECLARATION = re.compile(r"(input|output|inout|wire)\b.*", re.S)
+STATEMENT   = re.compile(r"(\w+)\s+(\\?\S+)\s*\((.*)\)", re.S)
+CONNECTION  = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def read_verilog(text):
+    """Instances of a flat structural Verilog module, such as the flow writes."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    header = re.search(r"\bmodule\s+(\w+)\s*\(.*?\)\s*;", text, re.S)
+    if not header or text.count("endmodule") != 1:
+        raise NetlistError("no single module in the netlist")
+    netlist = Netlist(header.group(1))
+    body = text[header.end():text.index("endmodule")]
+    for statement in body.split(";"):
+        statement = statement.strip()
+        if not statement or DECLARATION.fullmatch(statement):
+            continue
+        match = STATEMENT.fullmatch(statement)
+        if not match:
+            raise NetlistError(f"statement not understood: '{' '.join(statement.split())[:80]}'")
+        cell, name, connections = match.groups()
+        pins = dict(CONNECTION.findall(connections))
+        if CONNECTION.sub("", connections).replace(",", "").strip():
+            raise NetlistError(f"instance {name}: connections not understood")
+        netlist.add(cell, name, **{pin: net for pin, net in pins.items() if net})
+    return netlist
 
 
 # --------------------------------------------------------------------------
@@ -337,9 +388,17 @@ def main(argv=None):
     parser.add_argument("--liberty", nargs="+", default=[KIT_LIB, TUMOL_LIB],
                         help="Liberty files that hold every cell used")
     parser.add_argument("--out", default="block/build/wakeup_match.v")
+    parser.add_argument("--check", metavar="NETLIST",
+                        help="check a written netlist, such as the routed one, instead of writing one")
     arguments = parser.parse_args(argv)
     try:
-        netlist = build()
+        if arguments.check:
+            path = pathlib.Path(arguments.check)
+            if not path.is_file():
+                raise NetlistError(f"netlist {path} is missing")
+            netlist = read_verilog(path.read_text())
+        else:
+            netlist = build()
         errors = check(netlist, library_pins([expand(path) for path in arguments.liberty]))
     except NetlistError as error:
         print(f"generate: {error}", file=sys.stderr)
@@ -348,6 +407,10 @@ def main(argv=None):
         for error in errors:
             print(f"generate: {error}", file=sys.stderr)
         return 1
+    if arguments.check:
+        dml = [instance for instance in netlist.instances if instance.dml]
+        print(f"generate: {arguments.check} keeps the DML rules on {len(dml)} DML cells")
+        return 0
     out = pathlib.Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(verilog(netlist))

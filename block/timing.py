@@ -275,25 +275,26 @@ def arcs(path):
     return found, wires
 
 
-def hand_check(report, libraries):
-    """Worst setup path recomputed from the Liberty tables."""
+def hand_check(report, libraries, kind="setup"):
+    """Data path of the worst setup or hold path recomputed from the Liberty tables."""
     cells = {}
     for library in libraries:
         for name, cell in liberty.cells(library).items():
             cells[name] = (library, cell)
-    path = report["setup_path"]
+    path = report[f"{kind}_path"]
+    pick = max if kind == "setup" else min
     found, wires = arcs(path)
     for arc in found:
         if arc["cell"] not in cells:
             raise TimingError(f"cell {arc['cell']} is in neither Liberty file")
         library, cell = cells[arc["cell"]]
-        kind = "cell_rise" if arc["rising_out"] else "cell_fall"
+        table = "cell_rise" if arc["rising_out"] else "cell_fall"
         try:
             groups = timing_groups(cell, arc["input"], arc["output"], arc["rising_in"], arc["rising_out"])
-            values = [_table(library, group, kind).at(arc["slew"], arc["load"]) for group in groups]
+            values = [_table(library, group, table).at(arc["slew"], arc["load"]) for group in groups]
         except liberty.LibertyError as error:
             raise TimingError(f"{arc['instance']} ({arc['cell']}): {error}") from None
-        arc["liberty"] = max(values)
+        arc["liberty"] = pick(values)
         arc["groups"] = len(groups)
     start = path["pins"][0]["time"]
     delay = path["arrival"] - start
@@ -328,22 +329,25 @@ def run(paths, output, libraries):
     reports = {corner: read(paths[corner], corner) for corner in CORNERS}
     for corner in CORNERS:
         print(summary(corner, reports[corner]))
-    check = hand_check(reports[HAND_CORNER], libraries)
-    print(f"hand check of the {HAND_CORNER} worst setup path:")
-    for arc in check["arcs"]:
-        print(_arc_line(arc))
-    print(f"  cells {sum(arc['liberty'] for arc in check['arcs']):.4f} + wires {check['wires']:.4f}"
-          f" = {check['hand_delay']:.4f} ns against arrival {check['arrival']:.4f} - start"
-          f" {check['start']:.4f} = {check['sta_delay']:.4f} ns, {check['share'] * 100:+.2f} %")
     failed = problems(reports)
-    if abs(check["share"]) > HAND_LIMIT:
-        failed.append(f"hand check is {check['share'] * 100:+.2f} % off the path delay, more than 10 %")
+    checks = {}
+    for kind in ("setup", "hold"):
+        check = checks[kind] = hand_check(reports[HAND_CORNER], libraries, kind)
+        print(f"hand check of the {HAND_CORNER} worst {kind} path:")
+        for arc in check["arcs"]:
+            print(_arc_line(arc))
+        print(f"  cells {sum(arc['liberty'] for arc in check['arcs']):.4f} + wires {check['wires']:.4f}"
+              f" = {check['hand_delay']:.4f} ns against arrival {check['arrival']:.4f} - start"
+              f" {check['start']:.4f} = {check['sta_delay']:.4f} ns, {check['share'] * 100:+.2f} %")
+        if abs(check["share"]) > HAND_LIMIT:
+            failed.append(f"hand check of the {kind} path is {check['share'] * 100:+.2f} % off its delay,"
+                          f" more than 10 %")
     extreme = worst(reports)
     figures = {corner: {key: value for key, value in report.items() if not key.endswith("_path")}
                for corner, report in reports.items()}
     output = pathlib.Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(json.dumps({"corners": figures, "worst": extreme, "hand_check": check,
+    output.write_text(json.dumps({"corners": figures, "worst": extreme, "hand_check": checks,
                                   "problems": failed}, indent=2) + "\n")
     print(f"worst P_close {extreme['p_close']:.4f} ns at {extreme['p_close_corner']},"
           f" worst hold slack {extreme['hold_slack']:.4f} ns at {extreme['hold_corner']}")

@@ -5,8 +5,9 @@ TUMOL wakeup_match Block
 The block wakeup_match is the 16-bit address-match and priority path of a
 sensor-node wake-up unit. It is built from the TUMOL order-1 cells and kit
 cells of sg13g2_stdcell, and runs in static mode or, with fast asserted, in
-dynamic mode. The block is built under issue 4 and later steps. None of it is
-built or run yet, so this description gives requirements and no results.
+dynamic mode. Static mode is built, proved and timed. Dynamic-mode timing and
+the rules of section 5 are requirements that are not run yet. Figures of the
+routed block are given in the datasheet, section 7.
 
 1. Function
 ===========
@@ -84,15 +85,61 @@ and outputs are registered in sg13g2_dfrbp_1 flip-flops reset by rst_n.
 2. Structure
 ============
 
-A behavioural RTL model (block/rtl/wakeup_match.v) is the reference. A Python
-generator writes the DML netlist into block/build, which is not committed.
-Each address bit is compared by a kit XNOR2 on the flip-flops' true and
-complement outputs, a place that AOI22 and OAI22 take once they are drawn.
+A behavioural RTL model (block/rtl/wakeup_match.v) is the reference. The
+generator block/generate.py writes the DML netlist into block/build, which is
+not committed. Each address bit is compared by a kit XNOR2 on the outputs of
+its two flip-flops, a place that AOI22 and OAI22 take once they are drawn.
 NAND4 in Type B and NOR4 in Type A form the 16-bit trees, and AOI21 and OAI21
 in alternating types form the priority chain. Every order-1 cell appears at
-least once, and Type A and Type B alternate between DML cells. Equivalence of
-the netlist with the RTL in static mode (fast = 0) is proved with Yosys
-(equiv or eqy).
+least once, and Type A and Type B alternate between DML cells. The DML cells
+and their roles are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 62
+
+   * - Cell
+     - Count
+     - Role
+   * - tumol_nand4b_1
+     - 8
+     - one nibble of each 16-bit tree (equality, all ones)
+   * - tumol_nor4a_1
+     - 2
+     - the four nibbles of each tree
+   * - tumol_oai21b_1
+     - 2
+     - no match (source 0), and any of sources 4 to 6
+   * - tumol_oai21a_1
+     - 2
+     - priority chain, any of sources 0 to 1 and any of sources 0 to 3
+   * - tumol_aoi21b_1
+     - 4
+     - priority chain, none of sources 0 to 2, and grants 2, 4 and 5
+   * - tumol_aoi21a_1
+     - 1
+     - none of sources 4 and 5
+   * - tumol_nor4b_1
+     - 2
+     - none of sources 1 to 4, and none of sources 5 to 7
+   * - tumol_nand4a_1
+     - 1
+     - wake
+
+Every AOI21 and OAI21 except the no-match cell has two of its inputs on one
+net, and so serves as a two-input NOR or NAND with the precharge device of its
+type. Grants 0, 1, 3, 6 and 7 are formed by kit gates behind the DML cells,
+which feed only capture registers.
+
+block/generate.py refuses a netlist in which a DML input is fed by a DML cell
+of its own type, by a register or kit gate without the evaluation gate of its
+type, or in which a cell or pin is missing from the Liberty files. The
+equivalence of the netlist with the RTL in static mode (fast = 0) is proved by
+block/equiv.tcl with Yosys's temporal induction from reset, for the generated
+netlist and again for the routed one. The testbench block/tb/tb_wakeup_match.v
+runs the RTL and the generated netlist side by side in static mode on
+fixed-seed vectors, among them a mismatch-then-match pair, broadcast and every
+priority level, and fails on the first difference.
 
 The DML clocks are derived from clk and fast as listed below.
 
@@ -155,12 +202,17 @@ listed below.
    * - FILL_CELLS
      - fill cells only, no decap cells
    * - OR_SEED
-     - fixed
+     - 17
+   * - clock of the SDC
+     - the output of the buffer behind the inverter on clk
    * - ADDITIONAL_SITES
      - TumolDoubleSite, once double-height cells exist
 
-The TUMOL cells are listed as do-not-use so that synthesis keeps the
-instantiated cells and maps nothing new onto them. The platform's own tracks
+The generated netlist is placed as written (SYNTH_NETLIST_FILES), and the
+TUMOL cells are listed as do-not-use so that the resizer puts no new DML cell
+in. The registers' clock is defined behind the inverter on clk. Defined at the
+port, it leads the tree builder through the DML clock gates into the DML
+cells, which then get clock buffers in their data paths. The platform's own tracks
 put Metal2 at 0.42 um, off the cells' 0.48 um pin grid, so the flow supplies
 its own. Double-height cells are placed only on rows whose bottom rail is VSS.
 
@@ -177,6 +229,14 @@ clocks are generated clocks, and launched data is timed against the rising
 edge at the evaluation gates. OpenSTA cannot time precharge, because CLK has
 no arc to Y in Liberty.
 
+Static mode is timed by ``make timing`` (block/sta.tcl, block/timing.py) with
+the parasitics that OpenRCX extracts with the platform's rules. The period
+that closes is the SDC period less the worst register-to-register setup
+slack, and the block is timed again at that period to confirm it. As a second
+calculation, block/timing.py sums the Liberty delays of the cells on the worst
+typical setup and hold paths at the slews and loads that OpenSTA reports, and
+fails if a sum is more than 10 % from OpenSTA's data path delay.
+
 The five worst static paths are written out as SPICE decks from the extracted
 cell netlists and the routed wire parasitics, and simulated in ngspice in both
 modes. Each deck applies a mismatch-then-match vector pair as well as single
@@ -191,7 +251,8 @@ low-phase need.
 
 The rules below are requirements on the block in dynamic mode, in addition to
 sections 2 and 4. Each comes from a case of the second review of the plan
-(issue 6). None of them is built or run yet.
+(issue 6). Rules (a) and (b) are not run yet. Rule (c) is checked by
+``block/generate.py --check`` on the routed netlist in ``make block``.
 
 (a) Hold on the shortest DML path into each capture register is simulated
     with the routed clock delays to the register and to the DML cells on that
@@ -212,15 +273,18 @@ sections 2 and 4. Each comes from a case of the second review of the plan
     type or from the evaluation gate and clock that its own type needs. The
     static equivalence proof cannot see a wrong evaluation gate or two cells
     of one type in series, because both evaluation gates are transparent with
-    fast = 0 and the models give Y = F whatever CLK does.
+    fast = 0 and the models give Y = F whatever CLK does. The check follows
+    a net back through the buffers that the flow inserts, and takes an AND
+    (Type A) or OR (Type B) of any drive, with the DML clock on either input,
+    as the evaluation gate.
 
 6. Status
 =========
 
-Nothing in this description is built or run yet. Issue 4 builds sections 1 to
-3 and the static-mode timing of section 4. Dynamic-mode timing, the
-critical-path decks and the rules of section 5 follow in a later step. The
-open items stand on the sign-off pending list as listed below.
+Sections 1 to 3 and the static-mode timing of section 4 are built, and run
+by ``make test``, and so is rule (c) of section 5. Dynamic-mode timing, the
+critical-path decks and rules (a) and (b) follow in a later step. The open items stand on the sign-off
+pending list as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -228,15 +292,11 @@ open items stand on the sign-off pending list as listed below.
 
    * - Pending row
      - Item
-   * - plan:block:netlist
-     - netlist generator and static equivalence proof
-   * - tumol:routed
-     - place and route with every order-1 cell
+   * - plan:block:dynamic_timing
+     - dynamic-mode timing of section 4
    * - plan:block:critical
      - post-route critical-path decks
    * - plan:review:hold_race_shortest_path
      - rule (a)
    * - plan:review:dynamic_period_ranking
      - rule (b)
-   * - plan:review:dynamic_wiring_structure
-     - rule (c)

@@ -160,3 +160,98 @@ and the Type B cells fall 1.8 to 2.1 times slower, because the network in
 parallel with the precharge device is of minimum width. The other edge is 13
 to 28 % faster than the kit cell's, and the internal energy is 0.56 to 0.80
 times the kit cell's.
+
+7. Block wakeup_match
+=====================
+
+The block wakeup_match is the 16-bit address-match and priority path of the
+sensor-node wake-up unit, built from kit cells and the eight order-1 cells.
+Its function, structure and rules for dynamic mode are described in
+doc/block.rst. Every input and output is registered on the falling edge of
+clk, so an input vector appears at grant and wake two falling edges later.
+fast may change only while clk is low and the block is in reset or idle. The
+ports are listed in the following table.
+
+===========  =========  =====  ==============================================
+port         direction  width  meaning
+===========  =========  =====  ==============================================
+clk          input      1      register clock
+rst_n        input      1      asynchronous reset, active low
+fast         input      1      1 selects dynamic mode, 0 static mode
+rx_addr      input      16     received destination address
+rx_valid     input      1      rx_addr is valid
+node_addr    input      16     own address, static while rx_valid is high
+req          input      7      other wake requests, req[0] highest
+grant        output     8      one-hot winner, registered
+wake         output     1      any grant, registered
+===========  =========  =====  ==============================================
+
+7.1 Physical data
+-----------------
+
+The block is placed and routed by OpenROAD-flow-scripts on the platform
+ihp-sg13g2 (block/config.mk), with routing tracks at 0.48 um in x and
+0.42 um in y on Metal1 to Metal5, fill cells only and OR_SEED 17. The
+following table gives the cells of the routed netlist in the CI run of commit
+b069164 on 2026-12-22, which include the port buffers, clock tree and dummy
+clock loads added by the flow. A second run of ``make block`` from the same
+sources, outside CI, gave the same netlist.
+
+================  =====  ================  =====
+cell              count  cell              count
+================  =====  ================  =====
+sg13g2_dfrbp_1    49     tumol_nand4b_1    8
+sg13g2_or2_1      45     tumol_aoi21b_1    4
+sg13g2_xnor2_1    16     tumol_nor4a_1     2
+sg13g2_and2_1     7      tumol_nor4b_1     2
+sg13g2_nor2_1     2      tumol_oai21a_1    2
+sg13g2_nor3_1     1      tumol_oai21b_1    2
+sg13g2_nand2b_1   1      tumol_aoi21a_1    1
+sg13g2_inv_1      10     tumol_nand4a_1    1
+sg13g2_buf_1      59
+sg13g2_buf_4      9
+================  =====  ================  =====
+
+The die is 150 um by 150 um and the core 10,680 um2. The cells take
+4,191 um2, a utilisation of 39 %, of which the 22 DML cells take 263 um2. The
+flow's cell area equals the sum of the Liberty areas of the 221 cells in the
+routed netlist, 4,191.3 um2.
+
+7.2 Static-mode timing
+----------------------
+
+OpenSTA times the routed block at each corner (block/sta.tcl) with the
+parasitics that OpenRCX extracts with the platform's rules, fast held at 0 by
+case analysis and a clock uncertainty of 0.1 ns. The platform has one set of
+extraction rules, so both corners use the same wiring parasitics. The period that closes is the
+SDC period less the worst register-to-register setup slack, and the script
+confirms it by timing the block again at that period. The following table
+gives the result of ``make timing`` in the CI run of commit b069164 on
+2026-12-22.
+
+================  ==================  ================  ================
+corner            period that closes  setup slack at    worst hold slack
+                                      10 ns
+================  ==================  ================  ================
+typ_1p20V_25C     3.22 ns             6.78 ns           0.108 ns
+slow_1p08V_125C   5.77 ns             4.23 ns           0.231 ns
+================  ==================  ================  ================
+
+The critical path at both corners runs from an rx_addr register through its
+XNOR2 and evaluation gate, the equality tree (tumol_nand4b_1, tumol_nor4a_1),
+the no-match cell and the priority chain to the grant 4 register. As a second
+calculation, block/timing.py sums the Liberty delays of the cells on the worst
+typical setup and hold paths at the slews and loads that OpenSTA reports. On
+the reports of that run the sums are 0.04 % (setup) and 0.14 % (hold) above
+OpenSTA's data path delays. The dynamic-mode period has not been timed yet.
+
+7.3 Verification
+----------------
+
+Equivalence of the generated netlist and of the routed netlist with the RTL
+in static mode is proved by block/equiv.tcl (Yosys, temporal induction with
+fast held at 0). The testbench block/tb/tb_wakeup_match.v runs the RTL and the
+generated netlist side by side for 512 cycles of fixed-seed vectors. The
+routed block passes DRC and LVS in ``signoff`` routed, and OpenROAD's antenna
+check on the routed wires, with the antenna areas of the LEF views, finds no
+violation.

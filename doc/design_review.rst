@@ -15,12 +15,13 @@ slow_1p08V_125C, and the Verilog models are generated from the typical one.
 pex, liberty, logic, arcs and rebuilt on all eight cells. Its faults check
 catches the four planted layout faults by lvs and a planted characteriser
 fault (each table measured in its fastest side state) by arcs. The unit tests are in tests/.
-The benches and the block are not built.
+The block wakeup_match of TUMOL Architecture, section 6, is generated from the
+order-1 cells, proved equal to its RTL in static mode, placed and routed, and
+passes ``signoff`` routed (DRC and LVS of the block). Its static-mode timing
+at both corners is in the datasheet, section 7. The benches are not built.
 
-The work still open is held in issue-sized steps. Issue 4 builds the block of TUMOL Architecture, section 6
-(netlist, place and route, static-mode timing). Dynamic-mode timing and the
-post-route critical-path decks of the block follow issue 4 as a step of their
-own. The 20-stage chain, the fast corner, Monte Carlo hold analysis, the
+The work still open is held in issue-sized steps. Dynamic-mode timing and the
+post-route critical-path decks of the block are a step of their own. The 20-stage chain, the fast corner, Monte Carlo hold analysis, the
 footed variants and the cells AOI22, OAI22, NAND8 and NOR6 are later steps of
 the plan. The kit comparison bench of TUMOL Architecture, section 5.1, stands
 on the sign-off pending list and is not yet part of any step.
@@ -48,14 +49,15 @@ will cover it. Pending rows are those of the sign-off pending list.
        static mode, so a capture at the dynamic period takes the wrong grant.
      - high
      - Sections 6.2 and 6.4
-     - Nothing. The block is not built.
-     - Issue 4 puts launch and capture registers on the falling edge of clk
-       and runs the RTL against the DML netlist in static mode with a
-       mismatch-then-match pair, which does not exercise dynamic mode.
-       Dynamic-mode STA with the DML clocks as generated clocks and the
-       ``critical.*`` decks with a mismatch-then-match pair cover the finding.
-       They come in the dynamic-timing step after issue 4 (pending row
-       plan:block:critical).
+     - In structure only. block/generate.py puts launch and capture
+       registers on the falling edge of clk and an evaluation gate in front
+       of every DML input fed by a register or kit gate, and refuses a
+       netlist without them (tests/test_block.py). The testbench runs a
+       mismatch-then-match pair in static mode, which does not exercise
+       dynamic mode.
+     - Dynamic-mode STA with the DML clocks as generated clocks and the
+       ``critical.*`` decks with a mismatch-then-match pair cover the finding
+       (pending rows plan:block:dynamic_timing and plan:block:critical).
    * - 2
      - CLK to Y arcs cannot be measured inside the legal space. No legal
        move of CLK alone changes Y, and outside that space the evaluation
@@ -83,12 +85,13 @@ will cover it. Pending rows are those of the sign-off pending list.
        takes longer than evaluation and draws most of the cycle's charge.
      - high
      - Sections 5.2, 5.3 and 6.2, footed variants in section 10
-     - Nothing. The chain and the block are not built.
+     - Nothing. The chain is not built, and the block has run in static
+       mode only.
      - The chain step reports ``precharge_ns``, ``dynamic_period_ns`` and
        ``contention_share`` (pending row plan:bench:chain20), and the
        precharge hand check comes with it (plan:bench:hand_checks). The
-       block's precharge figure comes with the dynamic-timing step after
-       issue 4 (plan:block:critical). Footed variants belong to a later
+       block's precharge figure comes with the dynamic-timing step
+       (plan:block:critical). Footed variants belong to a later
        release (plan:cells:footed_variants).
    * - 4
      - The energy comparison left out the loads' supply. The slow edge of a
@@ -107,14 +110,14 @@ will cover it. Pending rows are those of the sign-off pending list.
        only one placement in seven.
      - medium
      - Section 6.3
-     - In part, on the cell side only. The generator gives every input pin
-       and Y Metal1 that holds a Via1 landing on a Metal2 track at a site
-       centre of the 0.48 um grid, and all eight cells have one on every
-       such pin (``make layout``, 2026-12-22). No run checks a landing
-       against the router's tracks.
-     - Issue 4 routes the block with every order-1 cell and MAKE_TRACKS at
-       0.48 um in x and 0.42 um in y on Metal1 to Metal5, and ``signoff``
-       routed judges the result (pending row tumol:routed).
+     - Done. The generator gives every input pin and Y Metal1 that holds a
+       Via1 landing on a Metal2 track at a site centre of the 0.48 um grid.
+       The block flow (block/config.mk) supplies MAKE_TRACKS at 0.48 um in x
+       and 0.42 um in y on Metal1 to Metal5, x offset 0. The block, with
+       every order-1 cell, routed with no violation left by the detailed
+       router and passed ``signoff`` routed (DRC and LVS) in the CI run of
+       commit b069164 on 2026-12-22.
+     - ``signoff`` routed on every CI run.
    * - 6
      - A fault patch on the schematic redraws a matching layout, so LVS
        passes and the characteriser then stops, which counts as no catch.
@@ -169,10 +172,11 @@ will cover it. Pending rows are those of the sign-off pending list.
 =============================
 
 Issue 6 (Cases from a second review of the plan) holds three cases that were
-found by reading the plan, without simulation. All three concern the block,
-which is not built, so none of them has been simulated here. Each rule is now
-a requirement in TUMOL wakeup_match Block, section 5, and each case stands on
-the sign-off pending list. The cases are listed below.
+found by reading the plan, without simulation. All three concern the block.
+Each rule is a requirement in TUMOL wakeup_match Block, section 5. Cases 1
+and 2 need dynamic-mode runs and stand on the sign-off pending list. Case 3 is
+a structural check that runs on the routed netlist. The cases are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -212,9 +216,11 @@ the sign-off pending list. The cases are listed below.
        gates are transparent with fast = 0 and the models give Y = F
        whatever CLK does. In silicon the next stage is not precharged and
        the wake-up is missed.
-     - not built yet
+     - built: ``block/generate.py --check`` on the routed netlist in
+       ``make block``, with unit tests in tests/test_block.py and the fault
+       block_valid_through_type_a_gate
      - Section 5, rule (c)
-     - plan:review:dynamic_wiring_structure
+     - none
 
 4. Survivors of a random draw
 =============================

@@ -226,3 +226,83 @@ def test_proof_fails_on_a_missing_netlist(tmp_path):
     result = prove(tmp_path / "none.v")
     assert result.returncode != 0
     assert "none.v is missing" in result.stdout + result.stderr
+
+
+# --------------------------------------------------------------------------
+# Routed netlist
+# --------------------------------------------------------------------------
+
+def chain_through(cell):
+    """Type B NAND4 into Type A NOR4, with `cell` between them."""
+    netlist = small("B", "A")
+    netlist.add(cell, "between", A="middle", **{"Y" if "inv" in cell else "X": "moved"})
+    netlist.instances[-2].pins["A"] = "moved"
+    return netlist
+
+
+def test_written_netlist_reads_back():
+    built = generate.build()
+    read = generate.read_verilog(generate.verilog(built))
+    assert read.top == "wakeup_match"
+    assert [(i.name, i.cell, i.pins) for i in read.instances] == [(i.name, i.cell, i.pins) for i in built.instances]
+
+
+def test_buffer_between_dml_cells_passes(pins):
+    assert generate.check(chain_through("sg13g2_buf_4"), pins) == []
+    assert generate.check(chain_through("sg13g2_dlygate4sd3_1"), pins) == []
+
+
+def test_inverter_between_dml_cells_is_refused(pins):
+    errors = generate.check(chain_through("sg13g2_inv_1"), pins)
+    assert errors == ["u_nor4a_1_0.A: Type A input moved is fed by sg13g2_inv_1 between, "
+                      "not by a Type A evaluation gate"]
+
+
+def test_buffered_clock_and_resized_swapped_evaluation_gate_pass(pins):
+    netlist = small("B", "A")
+    netlist.add("sg13g2_buf_8", "clock_buffer", A=generate.CLOCK["B"], X="clock_leaf")
+    gate = netlist.instances[1]
+    gate.cell = "sg13g2_or2_2"
+    gate.pins.update(A="clock_leaf", B="q")
+    netlist.instances[2].pins["CLK"] = "clock_leaf"
+    assert generate.check(netlist, pins) == []
+
+
+def test_buffer_loop_is_refused(pins):
+    netlist = small()
+    netlist.add("sg13g2_buf_1", "loop_1", A="loop_b", X="loop_a")
+    netlist.add("sg13g2_buf_1", "loop_2", A="loop_a", X="loop_b")
+    netlist.instances[3].pins["A"] = "loop_a"
+    with pytest.raises(generate.NetlistError, match="loop of buffers"):
+        generate.check(netlist, pins)
+
+
+def test_garbled_statement_is_refused():
+    text = generate.verilog(small()).replace("endmodule", "  assign x = y;\nendmodule")
+    with pytest.raises(generate.NetlistError, match="statement not understood"):
+        generate.read_verilog(text)
+
+
+def test_garbled_connection_is_refused():
+    text = generate.verilog(small()).replace(".D(d)", ".D(d) junk")
+    with pytest.raises(generate.NetlistError, match="connections not understood"):
+        generate.read_verilog(text)
+
+
+def test_two_modules_are_refused():
+    text = generate.verilog(small())
+    with pytest.raises(generate.NetlistError, match="no single module"):
+        generate.read_verilog(text + text)
+
+
+def test_check_command_passes_a_good_netlist_and_fails_a_bad_one(tmp_path, capsys):
+    liberty = ["--liberty", str(kit_lib()), str(TUMOL_LIB)]
+    good = tmp_path / "good.v"
+    good.write_text(generate.verilog(generate.build()))
+    assert generate.main(liberty + ["--check", str(good)]) == 0
+    bad = tmp_path / "bad.v"
+    bad.write_text(generate.verilog(chain_through("sg13g2_inv_1")))
+    assert generate.main(liberty + ["--check", str(bad)]) == 1
+    assert "not by a Type A evaluation gate" in capsys.readouterr().err
+    assert generate.main(liberty + ["--check", str(tmp_path / "none.v")]) == 1
+    assert "none.v is missing" in capsys.readouterr().err

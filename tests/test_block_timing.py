@@ -51,7 +51,7 @@ def path(rows, arrival, slack, kind="max"):
 
 
 def report(corner=TYP, setup=6.021219, close=0.0, hold=0.103814, arrival=5.8669,
-           setup_slacks=None, replace=None, drop=None):
+           setup_slacks=None, replace=None, drop=None, hold_arrival=5.4690):
     """A small sta.tcl report; setup_slacks lists one setup path per slack."""
     fields = {"design": "wakeup_match", "corner": corner, "odb": "6_final.odb", "sdc": "constraint.sdc",
               "spef": "wakeup_match.spef", "time_unit": "ns", "capacitance_unit": "pF", "clock": "clk",
@@ -63,7 +63,7 @@ def report(corner=TYP, setup=6.021219, close=0.0, hold=0.103814, arrival=5.8669,
     lines += [f"{key:24} {value}" for key, value in fields.items() if key != drop]
     setups = "".join(path(SETUP_ROWS, arrival, slack) for slack in (setup_slacks or [setup]))
     text = ("\n".join(lines) + "\n\n== worst setup path ==\n" + setups
-            + "== worst hold path ==\n" + path(HOLD_ROWS, 5.4690, hold, "min") + "== end ==\n")
+            + "== worst hold path ==\n" + path(HOLD_ROWS, hold_arrival, hold, "min") + "== end ==\n")
     for old, new in (replace or {}).items():
         assert old in text
         text = text.replace(old, new)
@@ -103,7 +103,8 @@ def test_passing_pair(tmp_path, capsys):
     assert lines[-1] == "timing: PASS"
     figures = json.loads((tmp_path / "timing.json").read_text())
     assert figures["corners"][SLOW]["hold_slack"] == pytest.approx(0.103814)
-    assert len(figures["hand_check"]["arcs"]) == 3
+    assert len(figures["hand_check"]["setup"]["arcs"]) == 3
+    assert len(figures["hand_check"]["hold"]["arcs"]) == 2
     assert figures["problems"] == []
 
 
@@ -112,7 +113,8 @@ def test_real_reports_pass(tmp_path, capsys):
     code, out, err = run(tmp_path, paths, capsys)
     assert code == 0, err
     check = json.loads((tmp_path / "timing.json").read_text())["hand_check"]
-    assert len(check["arcs"]) == 17 and abs(check["share"]) < 0.01
+    assert len(check["setup"]["arcs"]) == 17 and abs(check["setup"]["share"]) < 0.01
+    assert len(check["hold"]["arcs"]) == 2 and abs(check["hold"]["share"]) < 0.01
 
 
 # --------------------------------------------------------------------------
@@ -221,7 +223,14 @@ def test_worst_corner_sets_hold(tmp_path, capsys, typ_hold, slow_hold, corner):
 @pytest.mark.parametrize("arrival, share", [(5.94, "-11.16 %"), (5.80, "+13.33 %")])
 def test_hand_check_off_by_more_than_ten_percent_fails(tmp_path, capsys, arrival, share):
     code, out, err = run(tmp_path, write(tmp_path, typ=report(arrival=arrival)), capsys)
-    assert code == 1 and f"hand check is {share} off the path delay, more than 10 %" in err
+    assert code == 1 and f"hand check of the setup path is {share} off its delay, more than 10 %" in err
+
+
+# The hold path takes 0.1864 ns by hand against 0.1863 ns in STA
+@pytest.mark.parametrize("arrival, share", [(5.4900, "-10.08 %"), (5.4500, "+11.42 %")])
+def test_hold_hand_check_off_by_more_than_ten_percent_fails(tmp_path, capsys, arrival, share):
+    code, out, err = run(tmp_path, write(tmp_path, typ=report(hold_arrival=arrival)), capsys)
+    assert code == 1 and f"hand check of the hold path is {share} off its delay, more than 10 %" in err
 
 
 def test_hand_check_within_ten_percent_passes(tmp_path, capsys):

@@ -1,6 +1,6 @@
 # TUMOL
 
-TUMOL (Tunable-Mode Logic) is a library of dual mode logic (DML) cells for the IHP SG13G2 process at 1.2 V. Each cell is a static CMOS gate with one minimum-size precharge device on a global CLK. Type A cells add a PMOS that precharges Y high, Type B cells an NMOS that precharges Y low. With CLK held at its static level a cell is an ordinary static gate, and with CLK running it is a domino-like dynamic gate. The cells serve the 16-bit address-match and priority path of a sensor-node wake-up unit.
+TUMOL (Tunable-Mode Logic) is a library of dual mode logic (DML) cells for the IHP SG13G2 process at 1.2 V. Each cell is a static CMOS gate with one minimum-size precharge device on a global CLK. Type A cells add a PMOS that precharges Y high, Type B cells an NMOS that precharges Y low. With CLK held at its static level a cell is an ordinary static gate, and with CLK running it is a domino-like dynamic gate. The cells serve the 16-bit address-match and priority path of a sensor-node wake-up unit, the block wakeup_match in block/, which is placed and routed with every cell.
 
 ## 1. Cells
 
@@ -17,7 +17,7 @@ Widths, areas and transistor counts are listed in doc/datasheet.rst.
 
 ## 2. Requirements
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make, ngspice, and the `signoff` command, whose `signoff extract` draws the netlists that are characterised. `make` creates a virtual environment in build/venv from requirements.txt the first time, and again whenever requirements.txt changes, and runs every Python step from it. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, GNU make, ngspice, and the `signoff` command, whose `signoff extract` draws the netlists that are characterised. `make` creates a virtual environment in build/venv from requirements.txt the first time, and again whenever requirements.txt changes, and runs every Python step from it. Sign-off needs the `signoff` command with Magic, Netgen, KLayout and ngspice on the path. The block needs Yosys, Icarus Verilog 13 (version 12 leaves the kit's flip-flops at X), OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`. `signoff` judges the library. Only a last line of `SIGNOFF PASS` from it means that the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
 
 ## 3. Use
 
@@ -26,7 +26,7 @@ The two commands below set up the Python environment, build the library and test
     make
     make test
 
-`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. It then extracts each layout with `signoff extract`, characterises the extracted netlists in ngspice at the typical and slow corners into build/lib/, and writes the Verilog models to build/verilog/tumol.v. `make test` runs the unit tests, `make recheck` (a second simulation of the Liberty figures that `signoff` leaves out, listed in signoff/pending) and then `signoff run signoff/tumol.toml`, which holds the committed lef/, lib/ and verilog/ to those just built. After a change to the layout or the characteriser, `make views` copies the built views into lef/, lib/ and verilog/ and writes doc/characterisation.rst for the commit. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`, and `make lib JOBS=4` sets the number of ngspice processes (by default one for each core).
+`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. It then extracts each layout with `signoff extract`, characterises the extracted netlists in ngspice at the typical and slow corners into build/lib/, and writes the Verilog models to build/verilog/tumol.v. `make` then writes the block's DML netlist to block/build/wakeup_match.v and places and routes it with OpenROAD-flow-scripts in block/build/flow, where it also runs the antenna check and proves the routed netlist equal to the RTL in static mode. `make test` runs the unit tests, `make equiv` (the static-mode equivalence proof of the generated netlist), `make bench-block` (the RTL against the netlist in Icarus Verilog), `make timing` (static-mode timing of the routed block at both corners), `make recheck` (a second simulation of the Liberty figures that `signoff` leaves out, listed in signoff/pending) and then `signoff run signoff/tumol.toml`, which holds the committed lef/, lib/ and verilog/ to those just built. After a change to the layout or the characteriser, `make views` copies the built views into lef/, lib/ and verilog/ and writes doc/characterisation.rst for the commit. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`, and `make lib JOBS=4` sets the number of ngspice processes (by default one for each core).
 
 ## 4. Layout
 
@@ -37,6 +37,7 @@ The two commands below set up the Python environment, build the library and test
 | lef/ | LEF abstracts, generated from the GDS and copied from build/lef/ by `make views` |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, copied from build/lib/ by `make views` |
 | verilog/ | Verilog models of every cell, copied from build/verilog/ by `make views` |
+| block/ | RTL, netlist generator, flow set-up, SDC, equivalence proof, testbench and timing scripts of wakeup_match |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, timing tables against the kit, design review table, CI budget |
+| doc/ | datasheet, timing tables against the kit, block description, design review table, CI budget |
