@@ -219,14 +219,14 @@ def test_worst_corner_sets_hold(tmp_path, capsys, typ_hold, slow_hold, corner):
 # Hand check
 # --------------------------------------------------------------------------
 
-# The cut path takes 0.5755 ns by hand against 0.5747 ns in STA
+# The cut path sums to 0.5755 ns from the Liberty tables against 0.5747 ns in STA
 @pytest.mark.parametrize("arrival, share", [(5.94, "-11.16 %"), (5.80, "+13.33 %")])
 def test_hand_check_off_by_more_than_ten_percent_fails(tmp_path, capsys, arrival, share):
     code, out, err = run(tmp_path, write(tmp_path, typ=report(arrival=arrival)), capsys)
     assert code == 1 and f"hand check of the setup path is {share} off its delay, more than 10 %" in err
 
 
-# The hold path takes 0.1864 ns by hand against 0.1863 ns in STA
+# The hold path sums to 0.1864 ns from the Liberty tables against 0.1863 ns in STA
 @pytest.mark.parametrize("arrival, share", [(5.4900, "-10.08 %"), (5.4500, "+11.42 %")])
 def test_hold_hand_check_off_by_more_than_ten_percent_fails(tmp_path, capsys, arrival, share):
     code, out, err = run(tmp_path, write(tmp_path, typ=report(hold_arrival=arrival)), capsys)
