@@ -256,3 +256,50 @@ def test_report_without_its_first_line_fails(tmp_path):
     (tmp_path / "sta.rpt").write_text(text)
     with pytest.raises(timing.TimingError, match="first line"):
         timing.read(tmp_path / "sta.rpt", TYP)
+
+
+TWO_GROUPS = """
+library (two_groups) {
+  lu_table_template (grid) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 1.0");
+    index_2 ("0.001, 1.0");
+  }
+  cell (kit_gate_1) {
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : FIRST_SENSE;
+        cell_rise (grid) { index_1 ("0.01, 1.0"); index_2 ("0.001, 1.0"); values ("FIRST, FIRST", "FIRST, FIRST"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : SECOND_SENSE;
+        cell_rise (grid) { index_1 ("0.01, 1.0"); index_2 ("0.001, 1.0"); values ("SECOND, SECOND", "SECOND, SECOND"); }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("first, second", [("0.2", "0.3"), ("0.3", "0.2")])
+@pytest.mark.parametrize("kind, expected", [("setup", 0.3), ("hold", 0.2)])
+def test_two_timing_groups_give_the_larger_for_setup_and_the_smaller_for_hold(first, second, kind, expected):
+    senses = {"0.2": "positive_unate", "0.3": "non_unate"}
+    text = (TWO_GROUPS.replace("FIRST_SENSE", senses[first]).replace("SECOND_SENSE", senses[second])
+            .replace("FIRST", first).replace("SECOND", second))
+    library = timing.liberty.parse(text)
+    pins = [{"cap": None, "slew": 0.05, "delay": 0.0, "time": 1.0, "rising": True, "pin": "u/A",
+             "cell": "kit_gate_1"},
+            {"cap": 0.002, "slew": 0.05, "delay": expected, "time": 1.0 + expected, "rising": True,
+             "pin": "u/Y", "cell": "kit_gate_1"},
+            {"cap": None, "slew": 0.05, "delay": 0.0, "time": 1.0 + expected, "rising": True,
+             "pin": "r/D", "cell": "kit_flop_1"}]
+    report = {f"{kind}_path": {"pins": pins, "arrival": 1.0 + expected}}
+    check = timing.hand_check(report, [library], kind)
+    assert check["arcs"][0]["groups"] == 2
+    assert check["arcs"][0]["liberty"] == pytest.approx(expected)
