@@ -3,9 +3,16 @@
 # ==========================================================================
 
 import argparse
+import os
 import pathlib
 import re
 import sys
+
+REPO = pathlib.Path(__file__).resolve().parent.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from tumol import liberty  # noqa: E402
 
 GENERATOR = "block/generate.py"
 TOP = "wakeup_match"
@@ -227,17 +234,14 @@ def library_pins(paths):
         path = pathlib.Path(path)
         if not path.is_file():
             raise NetlistError(f"Liberty file {path} is missing")
-        current = None
-        for line in path.read_text().splitlines():
-            cell = re.match(r'\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', line)
-            pin = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
-            if cell:
-                current = cell.group(1)
-                cells[current] = set()
-            elif pin and current:
-                cells[current].add(pin.group(1))
-        if not cells:
+        try:
+            found = liberty.cells(liberty.read(path))
+        except liberty.LibertyError as error:
+            raise NetlistError(f"Liberty file {error}") from None
+        if not found:
             raise NetlistError(f"Liberty file {path} holds no cell")
+        for name, cell in found.items():
+            cells[name] = {pin.name for pin in cell.find("pin")}
     return cells
 
 
@@ -373,14 +377,9 @@ def verilog(netlist):
 # --------------------------------------------------------------------------
 
 def expand(path):
-    return pathlib.Path(path.replace("$PDK_ROOT", _environment("PDK_ROOT")))
-
-
-def _environment(name):
-    import os
-    if not os.environ.get(name):
-        raise NetlistError(f"{name} is not set")
-    return os.environ[name]
+    if "$PDK_ROOT" in path and not os.environ.get("PDK_ROOT"):
+        raise NetlistError("PDK_ROOT is not set")
+    return pathlib.Path(path.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "")))
 
 
 def main(argv=None):

@@ -181,7 +181,15 @@ def test_command_fails_on_a_garbled_liberty_file(tmp_path, capsys):
     garbled.write_text("library (x) { cel (broken\n")
     status = generate.main(["--liberty", str(garbled), "--out", str(tmp_path / "n.v")])
     assert status == 1
-    assert "holds no cell" in capsys.readouterr().err
+    assert "garbled.lib: Liberty text ends inside a group" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_liberty_file_without_cells(tmp_path, capsys):
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (empty) { }\n")
+    status = generate.main(["--liberty", str(kit_lib()), str(empty), "--out", str(tmp_path / "n.v")])
+    assert status == 1
+    assert "empty.lib holds no cell" in capsys.readouterr().err
 
 
 def test_command_writes_the_netlist(tmp_path):
