@@ -27,11 +27,17 @@ def test_every_cell_has_its_keys():
 
 
 @pytest.mark.parametrize("name", cells.ORDER_ONE)
-def test_legal_and_precharge_follow_the_cell(name):
+def test_legal_follows_the_cell(name):
     cell = cells.cell(name)
     entry = configured()[name]
     assert same_function(cell, entry["legal"], cell.legal)
-    assert same_function(cell, entry["precharge"], cell.precharge)
+
+
+# The Liberty is the static view, in which every data input moves both ways.
+@pytest.mark.parametrize("name", cells.ORDER_ONE)
+def test_static_view_declares_no_monotonic_inputs(name):
+    assert "precharge" not in configured()[name]
+    assert "precharge" not in tomllib.loads((REPO / "signoff" / "tumol.toml").read_text()).get("library", {})
 
 
 def test_a_wrong_legal_is_told_apart():
@@ -44,7 +50,6 @@ def test_types_swapped_are_told_apart():
     kind_a = cells.cell("tumol_nand4a_1")
     kind_b = cells.cell("tumol_nand4b_1")
     assert not same_function(kind_a, kind_b.legal, kind_a.legal)
-    assert not same_function(kind_a, kind_b.precharge, kind_a.precharge)
 
 
 def test_a_garbled_key_fails():

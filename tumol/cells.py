@@ -34,10 +34,6 @@ class Cell:
         return f"!CLK | !({self.function})"
 
     @property
-    def precharge(self):
-        return "!CLK" if self.kind == "A" else "CLK"
-
-    @property
     def precharge_model(self):
         return "sg13_lv_pmos" if self.kind == "A" else "sg13_lv_nmos"
 
