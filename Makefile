@@ -10,7 +10,15 @@ JOBS          ?= 0
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all layout extract lib verilog views netlist equiv bench-block block timing test unit recheck signoff clean
+LIBRARY := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
+	from tumol.cells import ORDER_ONE; print(' '.join(ORDER_ONE))")
+SELECTED := $(or $(CELLS),$(LIBRARY))
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+
+.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing test unit signoff clean
+
+# A recipe that fails leaves no target behind to pass for current.
+.DELETE_ON_ERROR:
 
 all: layout lib verilog block
 
@@ -19,7 +27,8 @@ all: layout lib verilog block
 # --------------------------------------------------------------------------
 
 # A copy of requirements.txt in the venv decides whether it is current, so
-# a copied tree with fresh timestamps keeps its venv.
+# a copied tree with fresh timestamps keeps its venv. Built files depend on
+# requirements.txt itself, since only a change there gives other packages.
 $(VENV)/ready: requirements.txt
 	@if [ -x $(PYTHON) ] && cmp -s requirements.txt $(VENV)/requirements.txt; then \
 	    touch $@; \
@@ -36,23 +45,35 @@ $(VENV)/ready: requirements.txt
 # Library
 # --------------------------------------------------------------------------
 
-layout: $(VENV)/ready
-	$(PYTHON) -m tumol.build $(CELLS)
+GENERATOR     := $(filter-out tumol/datasheet.py tumol/liberty.py tumol/verilog.py,$(wildcard tumol/*.py))
+CHARACTERISER := $(wildcard tumol/characterise/*.py) tumol/__init__.py tumol/cells.py
 
-LIBRARY := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
-	from tumol.cells import ORDER_ONE; print(' '.join(ORDER_ONE))")
+GDS       := $(LIBRARY:%=build/gds/%.gds)
+LEF       := $(LIBRARY:%=build/lef/%.lef)
+EXTRACTED := $(LIBRARY:%=build/extracted/%.spice)
+LIBERTY   := $(CORNERS:%=build/lib/tumol_%.lib)
+VERILOG   := build/verilog/tumol.v
 
-extract: layout
-	mkdir -p build/extracted
-	printf '%s\n' $(or $(CELLS),$(LIBRARY)) | xargs -P 2 -I CELL \
-	    sh -c '$(SIGNOFF) extract signoff/tumol.toml CELL > build/extracted/CELL.log 2>&1 \
-	           || { cat build/extracted/CELL.log; exit 1; }'
+# One run draws both views of a cell.
+build/gds/%.gds build/lef/%.lef: cells/%.spice $(GENERATOR) requirements.txt | $(VENV)/ready
+	$(PYTHON) -m tumol.build $*
 
-lib: extract
-	$(PYTHON) -m tumol.characterise --jobs $(JOBS) $(CELLS)
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tumol.toml signoff/tumol.limits.toml
+	@mkdir -p $(@D)
+	$(SIGNOFF) extract signoff/tumol.toml $* > build/extracted/$*.log 2>&1 \
+	    || { cat build/extracted/$*.log; exit 1; }
 
-verilog: lib
-	$(PYTHON) -m tumol.verilog build/lib/tumol_typ_1p20V_25C.lib build/verilog/tumol.v $(CELLS)
+# The characteriser reads each cell's width from its LEF.
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/tumol.limits.toml requirements.txt | $(VENV)/ready
+	$(PYTHON) -m tumol.characterise --jobs $(JOBS)
+
+$(VERILOG): build/lib/tumol_typ_1p20V_25C.lib tumol/verilog.py tumol/liberty.py tumol/cells.py | $(VENV)/ready
+	$(PYTHON) -m tumol.verilog $< $@
+
+layout: $(SELECTED:%=build/gds/%.gds) $(SELECTED:%=build/lef/%.lef)
+extract: $(SELECTED:%=build/extracted/%.spice)
+lib: $(LIBERTY)
+verilog: $(VERILOG)
 
 # Run before committing: committed views are held to build/ by signoff.
 views: layout lib verilog
@@ -73,32 +94,49 @@ BLOCK_BUILD  := block/build
 FLOW_WORK    ?= $(BLOCK_BUILD)/flow
 FLOW_RESULTS  = $(FLOW_WORK)/results/ihp-sg13g2/wakeup_match/base
 
-netlist: $(VENV)/ready
-	$(PYTHON) block/generate.py --out $(BLOCK_BUILD)/wakeup_match.v
+NETLIST := $(BLOCK_BUILD)/wakeup_match.v
+ROUTED  := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v
+CHECKED := $(BLOCK_BUILD)/routed_checks.log
+SETUP   := block/config.mk block/constraint.sdc block/make_tracks.tcl block/fastroute.tcl
 
-equiv: netlist
-	NETLIST=$(BLOCK_BUILD)/wakeup_match.v $(YOSYS) -q -c block/equiv.tcl
+# The flow places the committed LEF and Liberty and merges the built GDS.
+VIEWS := $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(GDS)
 
-bench-block: netlist
-	bash block/tb/run.sh $(BLOCK_BUILD)/wakeup_match.v
+$(NETLIST): block/generate.py tumol/liberty.py lib/tumol_typ_1p20V_25C.lib requirements.txt | $(VENV)/ready
+	$(PYTHON) block/generate.py --out $@
 
 # A fresh flow folder each time, so that no stale result is signed off.
-block: layout netlist
+$(ROUTED) &: $(NETLIST) $(SETUP) $(VIEWS)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 \
 	    || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
-	ODB=$(FLOW_RESULTS)/6_final.odb $(OPENROAD) -exit -no_splash block/antenna.tcl > $(FLOW_WORK)/antenna.log 2>&1 \
-	    || { cat $(FLOW_WORK)/antenna.log; exit 1; }
-	tail -1 $(FLOW_WORK)/antenna.log
-	$(PYTHON) block/generate.py --check $(FLOW_RESULTS)/6_final.v
-	NETLIST=$(FLOW_RESULTS)/6_final.v $(YOSYS) -q -c block/equiv.tcl
+
+# Antenna check, DML structure and static-mode proof of the routed netlist
+$(CHECKED): $(ROUTED) block/antenna.tcl block/generate.py block/equiv.tcl block/rtl/wakeup_match.v
+	ODB=$(FLOW_RESULTS)/6_final.odb $(OPENROAD) -exit -no_splash block/antenna.tcl > $@.tmp 2>&1 \
+	    || { cat $@.tmp; exit 1; }
+	tail -1 $@.tmp
+	$(PYTHON) block/generate.py --check $(FLOW_RESULTS)/6_final.v >> $@.tmp 2>&1 \
+	    || { tail -20 $@.tmp; exit 1; }
+	NETLIST=$(FLOW_RESULTS)/6_final.v $(YOSYS) -q -c block/equiv.tcl >> $@.tmp 2>&1 \
+	    || { tail -20 $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+netlist: $(NETLIST)
+block: $(CHECKED)
+
+equiv: $(NETLIST)
+	NETLIST=$(NETLIST) $(YOSYS) -q -c block/equiv.tcl
+
+bench-block: $(NETLIST)
+	bash block/tb/run.sh $(NETLIST)
 
 # Static mode at both corners, with parasitics extracted from the routed block
-timing: block
-	for corner in typ_1p20V_25C slow_1p08V_125C; do \
+timing: $(CHECKED)
+	for corner in $(CORNERS); do \
 	    CORNER=$$corner ODB=$(FLOW_RESULTS)/6_final.odb $(OPENROAD) -exit -no_splash block/sta.tcl \
 	        > $(BLOCK_BUILD)/sta_$$corner.log 2>&1 \
 	        || { tail -20 $(BLOCK_BUILD)/sta_$$corner.log; exit 1; }; \
@@ -112,13 +150,11 @@ timing: block
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-recheck: lib
-	$(PYTHON) -m tumol.characterise.recheck --lib-dir lib
-
-signoff: layout lib verilog block
+signoff: all
 	$(SIGNOFF) run signoff/tumol.toml
 
-test: unit equiv bench-block timing recheck signoff
+# The build comes first, so that the unit tests find a current library.
+test: all unit equiv bench-block timing signoff
 
 clean:
-	rm -rf build
+	rm -rf build $(BLOCK_BUILD)

@@ -2,8 +2,10 @@
 # conftest.py    Shared fixtures for the generator's unit tests
 # ==========================================================================
 
+import os
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -16,15 +18,31 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 
+def layout_current():
+    """True when make holds the work tree's drawn cells current."""
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    try:
+        result = subprocess.run(["make", "-q", "layout", "CELLS="], cwd=REPO, env=environment,
+                                capture_output=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired):
+        return False
+    return result.returncode == 0
+
+
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
-    """Build root with every cell of the library drawn once for the session."""
+    """Build root with every cell of the library drawn, or copied when make holds them current."""
     from tumol import build, cells
     root = tmp_path_factory.mktemp("library")
     for folder in ("cells", "signoff"):
         shutil.copytree(REPO / folder, root / folder)
-    for name in cells.ORDER_ONE:
-        build.build(name, root)
+    if layout_current():
+        for view in ("gds", "lef"):
+            shutil.copytree(REPO / "build" / view, root / "build" / view)
+    else:
+        for name in cells.ORDER_ONE:
+            build.build(name, root)
     return root
 
 
