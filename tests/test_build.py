@@ -66,7 +66,7 @@ def _gds(path, labels, boundary=True, name="case", device=None):
         for box in boxes:
             cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
     if boundary:
-        cell.shapes(layout.layer(*tech.LAYERS["prBoundary"])).insert(db.Box(0, 0, 960, 3780))
+        cell.shapes(layout.layer(*tech.LAYERS["prBoundary.boundary"])).insert(db.Box(0, 0, 960, 3780))
     for net, (x, y) in labels.items():
         cell.shapes(text).insert(db.Text(net, db.Trans(db.Vector(x, y))))
     layout.write(str(path))

@@ -36,7 +36,7 @@ def draw(frame, wiring, ports):
     add("pSD", db.Box(-tech.PSD_OVERHANG, -tech.PSD_TIE_HALF, width + tech.PSD_OVERHANG, tech.PSD_TIE_HALF))
     add("pSD", db.Box(-tech.PSD_DEVICE_OVERHANG, tech.PSD_BOTTOM, width + tech.PSD_DEVICE_OVERHANG, tech.PSD_TOP))
     add("NWell", db.Box(-tech.NWELL_OVERHANG, tech.NWELL_BOTTOM, width + tech.NWELL_OVERHANG, tech.NWELL_TOP))
-    add("prBoundary", db.Box(0, 0, width, rail_top))
+    add("prBoundary.boundary", db.Box(0, 0, width, rail_top))
 
     # Devices
     activ = db.Region()

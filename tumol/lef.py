@@ -85,7 +85,7 @@ def abstract(gds_path, name, ports, directions):
         raise AbstractError(f"{gds_path}: no cell {name}")
     metal = layout.find_layer(*tech.LAYERS["Metal1"])
     text = layout.find_layer(*tech.LAYERS["Metal1.text"])
-    boundary = layout.find_layer(*tech.LAYERS["prBoundary"])
+    boundary = layout.find_layer(*tech.LAYERS["prBoundary.boundary"])
     if metal is None or text is None or boundary is None:
         raise AbstractError(f"{gds_path}: Metal1, its labels or prBoundary missing")
 

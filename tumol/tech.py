@@ -8,16 +8,17 @@ KIT = "ihp-sg13g2"
 # Layers (GDS layer, datatype)
 # --------------------------------------------------------------------------
 
+# Keys are the kit's layer names, without the purpose where it is drawing.
 LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD":        (14, 0),
-    "NWell":      (31, 0),
-    "prBoundary": (189, 4),
+    "Activ":               (1, 0),
+    "GatPoly":             (5, 0),
+    "Cont":                (6, 0),
+    "Metal1":              (8, 0),
+    "Metal1.pin":          (8, 2),
+    "Metal1.text":         (8, 25),
+    "pSD":                 (14, 0),
+    "NWell":               (31, 0),
+    "prBoundary.boundary": (189, 4),
 }
 
 # --------------------------------------------------------------------------
