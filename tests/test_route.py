@@ -6,6 +6,7 @@ import itertools
 
 import klayout.db as db
 import pytest
+import z3
 
 from conftest import CELLS
 from tumol import cells, draw, geometry, netlist, place, route, tech
@@ -88,3 +89,48 @@ def test_output_track_crosses_trunk(routed):
     _, _, wiring, _ = routed
     trunk = wiring.pins["Y"][0]
     assert trunk.x0 < wiring.tracks["Y"] < trunk.x1
+
+
+# --------------------------------------------------------------------------
+# Reading the solver's model
+# --------------------------------------------------------------------------
+
+def _partial_model():
+    """Model of y == 3 alone, which leaves x and b out.
+
+    Each test takes a fresh one, because model completion writes the
+    defaults of x and b into the model it reads.
+    """
+    x, y, b = z3.Int("x"), z3.Int("y"), z3.Bool("b")
+    solver = z3.Solver()
+    solver.add(y == 3)
+    assert solver.check() == z3.sat
+    model = solver.model()
+    assert [item.name() for item in model.decls()] == ["y"]
+    return model, x, y, b
+
+
+def test_value_of_fixed_and_solved_terms():
+    model, _, y, _ = _partial_model()
+    assert route.value(model, 7) == 7 * route.GRID
+    assert route.value(model, y) == 3 * route.GRID
+    assert route.value(model, y + 2) == 5 * route.GRID
+
+
+def test_value_of_a_free_variable():
+    model, x, y, _ = _partial_model()
+    assert route.value(model, x) == 0
+    assert route.value(model, y - x) == 3 * route.GRID
+
+
+def test_holds_on_solved_terms():
+    model, _, y, _ = _partial_model()
+    assert route.holds(model, z3.BoolVal(True))
+    assert route.holds(model, y == 3)
+    assert not route.holds(model, y == 4)
+
+
+def test_free_boolean_reads_false():
+    model, _, _, b = _partial_model()
+    assert not route.holds(model, b)
+    assert route.holds(model, z3.Not(b))

@@ -215,19 +215,14 @@ def route(frame, ports, rlimit=solving.ROUTE_RLIMIT):
     wiring.proven = outcome.proven
     wiring.note = outcome.note
 
-    def value(term):
-        if isinstance(term, int):
-            return term * GRID
-        return found.eval(term, model_completion=True).as_long() * GRID
-
     def box(shape):
-        return Box(value(shape.x0), value(shape.y0), value(shape.x1), value(shape.y1))
+        return Box(*(value(found, term) for term in (shape.x0, shape.y0, shape.x1, shape.y1)))
 
     for net, (track, present) in tracks.items():
-        if z3.is_true(found.eval(present, model_completion=True)):
-            wiring.tracks[net] = value(track)
+        if holds(found, present):
+            wiring.tracks[net] = value(found, track)
     for shape in shapes:
-        if shape.present is None or z3.is_true(found.eval(shape.present, model_completion=True)):
+        if shape.present is None or holds(found, shape.present):
             wiring.metal.append((shape.net, box(shape)))
     for (gate, poly, cut, metal, cx, cy), line in zip(pads, lines):
         wiring.poly.append((gate.net, box(poly)))
@@ -279,3 +274,20 @@ def _terms(item):
     if isinstance(item, Box):
         return _q(item.x0), _q(item.y0), _q(item.x1), _q(item.y1)
     return item.x0, item.y0, item.x1, item.y1
+
+
+# --------------------------------------------------------------------------
+# Reading the solver's model
+# --------------------------------------------------------------------------
+
+# Terms are read with model completion, so that a variable the solver left
+# out of its model takes z3's default (0, false) instead of staying symbolic.
+def value(model, term):
+    """A coordinate in nm, from grid units."""
+    if isinstance(term, int):
+        return term * GRID
+    return model.eval(term, model_completion=True).as_long() * GRID
+
+
+def holds(model, term):
+    return z3.is_true(model.eval(term, model_completion=True))
