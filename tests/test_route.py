@@ -91,6 +91,22 @@ def test_output_track_crosses_trunk(routed):
     assert trunk.x0 < wiring.tracks["Y"] < trunk.x1
 
 
+def test_gates_drawn_over_their_devices(routed):
+    _, frame, _, layout = routed
+    top = layout.top_cell()
+    poly, activ = (db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS[key]))).merged()
+                   for key in ("GatPoly", "Activ"))
+    for gate in frame.gates:
+        low, high = gate.extent()
+        stripe = db.Region(db.Box(gate.x - tech.GATE_HALF, low, gate.x + tech.GATE_HALF, high))
+        assert (stripe - poly).is_empty(), gate.column
+
+    channels = list((poly & activ).each())
+    assert len(channels) == sum(len(gate.rows) for gate in frame.gates)
+    for channel in channels:
+        assert channel.is_box() and channel.bbox().width() == 2 * tech.GATE_HALF, channel
+
+
 # --------------------------------------------------------------------------
 # Reading the solver's model
 # --------------------------------------------------------------------------

@@ -44,10 +44,10 @@ def draw(frame, wiring, ports):
         activ.insert(_box(box))
     for polygon in activ.merged().each():
         top.shapes(layer["Activ"]).insert(polygon)
+
+    # Every gate stripe comes from the router, whose line for a gate runs
+    # over its devices and on to its contact pad.
     poly = db.Region()
-    for gate in frame.gates:
-        low, high = gate.extent()
-        poly.insert(db.Box(gate.x - tech.GATE_HALF, low, gate.x + tech.GATE_HALF, high))
     for _, box in wiring.poly:
         poly.insert(_box(box))
     for polygon in poly.merged().each():
