@@ -6,28 +6,31 @@ CI Budget
 =========
 
 CI runs ``.ci/run``, which installs the system packages and then calls
-``make test``. ``make`` creates the virtual environment in build/venv from
-requirements.txt before its first Python step. The following table gives the
-time of each stage in the CI run of commit b069164 on 2026-12-22, from a fresh
-clone with an empty HOME, held to two cores with ``taskset -c 0,1``. Times are
-read from a time stamp on each output line.
+``make test``. ``make test`` first builds what ``make`` builds, each view only
+where it is missing or older than its sources, and then tests. In CI every
+view is missing, so the whole library and the block are built once. The
+following table gives the time of each stage in the run of ``.ci/run`` on a
+fresh clone of commit 3431313 on 2026-12-23, with an empty HOME and held to
+two cores with ``taskset -c 2,3``. Times are read from a time stamp on each
+output line.
 
 =====================  ==========  ==========================================
 stage                  time (s)    contents
 =====================  ==========  ==========================================
-set-up                 11          apt packages already present, venv, pip
-unit tests             203         351 tests, with every cell drawn once
-block netlist          1           netlist, equivalence proof, testbench
-layout                 135         placement, routing, GDS and LEF, 8 cells
-place and route        87          OpenROAD-flow-scripts, wakeup_match
-routed checks          2           antenna check, proof of the routed netlist,
-                                   static timing at both corners
+set-up                 10          apt packages already present, venv, pip
+layout                 75          placement, routing, GDS and LEF, 8 cells
 extraction             6           ``signoff extract`` of 8 cells
-characterisation       157         8 cells at 2 corners, two ngspice processes
-second simulation      16          ``make recheck``, 280 items
-sign-off               303         ``signoff run``, 235 of them for the
-                                   seven planted faults
-total                  922
+characterisation       86          8 cells at 2 corners, two ngspice processes
+block netlist          1           netlist of wakeup_match
+place and route        50          OpenROAD-flow-scripts, wakeup_match
+routed checks          1           antenna check, DML structure and proof of
+                                   the routed netlist
+unit tests             56          350 tests, with the drawn cells copied
+block tests            2           equivalence proof, testbench, static
+                                   timing at both corners
+sign-off               184         ``signoff run``, 143 of them for the
+                                   eight planted faults
+total                  471
 =====================  ==========  ==========================================
 
 The limit for the whole run is 60 minutes on two cores, and the plan keeps
@@ -36,15 +39,17 @@ ngspice processes at each corner, 56 of them one for each table and the rest
 one probe, one CLK run and one leakage run for each cell. Each process is
 single-threaded, and they are spread over the cores. The set-up time depends
 on the network, because pip fetches klayout, z3-solver and pytest into a
-fresh virtual environment on every CI run. The unit tests draw the whole
-library once more in a temporary folder, for the pin, row, antenna and
-characteriser tests.
+fresh virtual environment on every CI run. The unit tests copy the drawn
+cells for the pin, row, antenna and characteriser tests when ``make -q
+layout`` finds them current, as it does in CI, and draw them in a temporary
+folder otherwise.
 
-The place-and-route flow of the block takes under 2 minutes on two cores, of
-which the detailed router took 29 seconds in that run. In an earlier run, with the
-clock defined at the port, the tree builder also buffered the DML clocks and
-the logic that they gate, and the detailed router took 3 minutes and 50
-seconds on four threads.
+With every view current, ``make test`` only tests. On a fresh clone held to
+two cores, ``make`` took 228 s and ``make test`` after it 248 s in the same
+commit's run, of which 58 s were unit tests and the rest the block tests and
+sign-off.
 
-An eighth planted fault, in the netlist generator, came after this run. It
-runs only the generator, so it adds a few seconds to sign-off.
+The place-and-route flow of the block takes under 2 minutes on two cores. In
+an earlier run, with the clock defined at the port, the tree builder also
+buffered the DML clocks and the logic that they gate, and the detailed router
+took 3 minutes and 50 seconds on four threads.

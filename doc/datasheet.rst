@@ -146,6 +146,11 @@ precharge level, and no timing arc. Leakage is given for every legal state of
 the data inputs and CLK (17 to 31 states a cell) and the cell's leakage is
 their mean.
 
+These tables describe static mode, in which every data input moves both
+ways. The sign-off configuration therefore declares no input monotonic, and
+``signoff`` arcs simulates both edges of every data arc and the energy of Y
+again.
+
 The Verilog models in verilog/tumol.v state each cell's function F and one
 specify delay for each edge of each data input, read from the typical
 Liberty file at 0.0966 ns input slew and 0.0234 pF load.

@@ -72,11 +72,8 @@ will cover it. Pending rows are those of the sign-off pending list.
        keys and CLK without an arc. All three checks passed, and the other
        seven cells were characterised after it. In the run of all eight cells
        (see the closing of issue 3) the three checks pass at both corners.
-       With the precharge key set, ``signoff`` takes the data inputs as
-       monotonic while CLK evaluates and leaves out the static-mode edge in
-       which Y moves towards its precharge level and the energy of Y.
-       ``make recheck`` simulates those figures a second time at one grid
-       point (pending row tool:arcs:static_mode).
+       The configuration sets no precharge key (finding 10), so arcs
+       simulates both edges of every data input and the energy of Y.
      - Nothing for the DML form. The precharge timing is a bench figure of
        the chain step (plan:bench:chain20).
    * - 3
@@ -168,7 +165,87 @@ will cover it. Pending rows are those of the sign-off pending list.
        (plan:bench:versus_kit, no issue yet). The chain step loads each
        family with its own cells (plan:bench:chain20).
 
-3. Cases of the second review
+3. Later findings
+=================
+
+Findings 10 to 15 of TUMOL Design Review, section 3, came from measurement
+after the order-1 cells were characterised. They are listed below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 9 24 34
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in TUMOL Architecture
+     - Covered today
+     - Not built yet, and the step that covers it
+   * - 10
+     - The precharge key declared the data inputs monotonic while a cell
+       evaluates, which holds in dynamic mode only. With it ``signoff``
+       left out the precharge-direction edge and the energy of Y of every
+       cell in the static-mode Liberty.
+     - high
+     - Section 1.2
+     - ``signoff`` arcs. signoff/tumol.toml sets no precharge key, and
+       tests/test_signoff_config.py holds it so. In the run of ``make test``
+       on a fresh clone of commit 3431313 on 2026-12-23, arcs simulated
+       408 items on the committed lib/, all within its bars, and logic
+       passed 33 of 33 items with no note of a sample. The planted
+       characteriser fault is caught by arcs, now on the B1 rise of
+       tumol_aoi21a_1, an edge that the precharge key had left out.
+     - Nothing.
+   * - 11
+     - The precharge phase was timed with the static slow edges as its
+       bound, which gave a low half 3.4 times the high half, and one
+       sg13g2_nor2_1 drove the 60 pins of the Type B clock.
+     - high
+     - Section 6.4
+     - Nothing. The block is timed in static mode only.
+     - Precharge arcs of the project's own, the DML clocks buffered and the
+       dynamic-mode timing (plan:block:dynamic_timing), with the decks as
+       their second simulation (plan:block:critical).
+   * - 12
+     - Faster DML clocks break hold at the capture registers, whose clock
+       arrives 0.43 ns after clk falls (typ).
+     - high
+     - Section 6.4
+     - Nothing.
+     - A precharge-phase hold check at every capture register in the
+       dynamic-mode timing (plan:block:dynamic_timing) and the hold decks
+       (plan:review:hold_race_shortest_path).
+   * - 13
+     - Precharge arcs from the data pins alone miss CLK, because in some
+       cells the precharge device wins the contention (tumol_nor4b_1 sits
+       at 0.23 V with every input evaluating).
+     - high
+     - Sections 1.2 and 6.4
+     - Nothing.
+     - CLK to Y precharge arcs indexed by CLK slew, with their second
+       simulation (plan:block:dynamic_timing).
+   * - 14
+     - OpenSTA's default activities count the constant DML clocks of static
+       mode as toggling and see no contention, so block power from them
+       would compare an artefact with the kit-only block.
+     - high
+     - Section 6.4
+     - Nothing. No block power is reported.
+     - Power per mode from simulated activity, with the same activity
+       source for the kit-only block (plan:block:power and
+       plan:block:kit_reference).
+   * - 15
+     - The precharge phase was to be timed at 50 % crossings while
+       evaluation needs completed nodes.
+     - medium
+     - Section 6.4
+     - Nothing.
+     - Arrival plus the tail to within 10 % of the rail in the dynamic-mode
+       timing and the decks (plan:block:dynamic_timing and
+       plan:block:critical).
+
+4. Cases of the second review
 =============================
 
 Issue 6 (Cases from a second review of the plan) holds three cases that were
@@ -222,7 +299,7 @@ below.
      - Section 5, rule (c)
      - none
 
-4. Survivors of a random draw
+5. Survivors of a random draw
 =============================
 
 Twenty random single-token changes of tumol/ (seed 20261222) were run through
@@ -282,3 +359,40 @@ left side is always smaller than that of the Activ end, by 85 nm with the
 present rules, so the altered term never sets a gate position. The test
 relaxes the Activ edge distance to zero, so that the strap term governs, and
 requires the strap to end exactly 0.09 um from the side.
+
+A second draw of twenty changes of tumol/ and block/ (seed 20261223) was run
+through ``make layout lib verilog netlist``, ``make equiv bench-block`` for
+changes of block/, the unit tests and the drawn and model checks of
+``signoff``. Seventeen were caught and the three below went unnoticed. Each
+was applied again to a scratch clone of commit a33fb31, never to the
+product, with the results listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Change
+     - Caught by
+   * - 10
+     - tumol/tech.py: ``"Metal1.pin": (8, 2)`` to ``(9, 2)``
+     - tests/test_tech.py, which holds every layer of tumol/tech.py by name
+       to the kit's KLayout layer table (sg13g2.lyp). The layer keys are now
+       the kit's names, so the outline is ``prBoundary.boundary``.
+   * - 11
+     - tumol/draw.py: the gate stripe drawn with zero width
+     - Nothing, because the line was dead code. The router's line for each
+       gate already covers the stripe, and all eight GDS files were
+       byte-equal with the stripe, without it and at zero width. The line
+       was removed. tests/test_route.py now holds the router's lines to
+       cover every gate over its devices, and fails when they are drawn
+       with zero width.
+   * - 12
+     - tumol/route.py: ``model_completion=True`` to ``False`` where a
+       shape's presence is read
+     - Nothing, because the change is equivalent. Every presence variable
+       is in the solver's model on all eight cells, and a Bool left out of
+       the model reads false with or without completion, so the GDS files
+       were byte-equal. The model is now read through ``route.value`` and
+       ``route.holds``, whose tests on a model that leaves variables out
+       fail when completion is switched off.

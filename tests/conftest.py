@@ -18,12 +18,16 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 
-def layout_current():
-    """True when make holds the work tree's drawn cells current."""
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+def make_environment():
+    """Environment for a make of its own, free of the calling make's flags."""
+    return {key: value for key, value in os.environ.items()
+            if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CELLS")}
+
+
+def layout_current(root=REPO, variables=()):
+    """True when make holds a tree's drawn cells current."""
     try:
-        result = subprocess.run(["make", "-q", "layout", "CELLS="], cwd=REPO, env=environment,
+        result = subprocess.run(["make", "-q", "layout", *variables], cwd=root, env=make_environment(),
                                 capture_output=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired):
         return False

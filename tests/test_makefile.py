@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, REPO
+from conftest import CASES, REPO, layout_current, make_environment
 from tumol import cells
 
 COPIED = ["Makefile", "requirements.txt", "cells", "tumol", "lef", "lib", "verilog", "signoff",
@@ -33,8 +33,7 @@ class Tree:
                           f"OPENROAD={stub} openroad", f"FLOW_HOME={root / 'flow'}", "FLOW_CORES=1", "CELLS="]
 
     def make(self, *targets, fail=None, check=True):
-        environment = {key: value for key, value in os.environ.items()
-                       if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CELLS")}
+        environment = make_environment()
         environment["STUB_LOG"] = str(self.log)
         if fail:
             environment["STUB_FAIL"] = fail
@@ -131,6 +130,15 @@ def test_make_lib_keeps_current_cells(tree):
     calls = tree.calls()
     assert not drawn(calls)
     assert characterised(calls)
+
+
+# The unit tests copy the drawn cells only when make holds them current.
+def test_drawn_cells_are_current_only_after_make(tree):
+    assert not layout_current(tree.root, tree.variables)
+    built(tree)
+    assert layout_current(tree.root, tree.variables)
+    tree.touch(f"cells/{CELL}.spice")
+    assert not layout_current(tree.root, tree.variables)
 
 
 # --------------------------------------------------------------------------
