@@ -12,6 +12,8 @@ PYTHON := $(VENV)/bin/python
 
 LIBRARY := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
 	from tumol.cells import ORDER_ONE; print(' '.join(ORDER_ONE))")
+KIT     := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
+	from tumol.bench import KIT_CELLS; print(' '.join(KIT_CELLS))")
 SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
@@ -20,7 +22,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
 
-all: layout lib verilog block
+all: layout extract lib verilog block
 
 # --------------------------------------------------------------------------
 # Python environment
@@ -51,6 +53,7 @@ CHARACTERISER := $(wildcard tumol/characterise/*.py) tumol/__init__.py tumol/cel
 GDS       := $(LIBRARY:%=build/gds/%.gds)
 LEF       := $(LIBRARY:%=build/lef/%.lef)
 EXTRACTED := $(LIBRARY:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
 LIBERTY   := $(CORNERS:%=build/lib/tumol_%.lib)
 VERILOG   := build/verilog/tumol.v
 
@@ -63,6 +66,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/tumol.toml signof
 	$(SIGNOFF) extract signoff/tumol.toml $* > build/extracted/$*.log 2>&1 \
 	    || { cat build/extracted/$*.log; exit 1; }
 
+# The benches' kit cells, from the kit's own layout
+build/extracted/sg13g2_%.spice: signoff/tumol.toml signoff/tumol.limits.toml
+	@mkdir -p $(@D)
+	$(SIGNOFF) extract signoff/tumol.toml sg13g2_$* > build/extracted/sg13g2_$*.log 2>&1 \
+	    || { cat build/extracted/sg13g2_$*.log; exit 1; }
+
 # The characteriser reads each cell's width from its LEF.
 $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/tumol.limits.toml requirements.txt | $(VENV)/ready
 	$(PYTHON) -m tumol.characterise --jobs $(JOBS)
@@ -71,7 +80,7 @@ $(VERILOG): build/lib/tumol_typ_1p20V_25C.lib tumol/verilog.py tumol/liberty.py 
 	$(PYTHON) -m tumol.verilog $< $@
 
 layout: $(SELECTED:%=build/gds/%.gds) $(SELECTED:%=build/lef/%.lef)
-extract: $(SELECTED:%=build/extracted/%.spice)
+extract: $(SELECTED:%=build/extracted/%.spice) $(KIT_EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
 
