@@ -17,7 +17,7 @@ KIT     := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
 SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing test unit signoff clean
+.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing test unit signoff hand-checks clean
 
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
@@ -162,8 +162,14 @@ unit: $(VENV)/ready
 signoff: all
 	$(SIGNOFF) run signoff/tumol.toml
 
+# Bench figures of the sign-off run against hand sums and OpenSTA
+hand-checks: extract | $(VENV)/ready
+	$(PYTHON) -m tumol.bench.hand --runs build/signoff/tumol/spec
+
 # The build comes first, so that the unit tests find a current library.
+# The hand checks read the benches' runs that signoff leaves behind.
 test: all unit equiv bench-block timing signoff
+	$(MAKE) hand-checks
 
 clean:
 	rm -rf build $(BLOCK_BUILD)
