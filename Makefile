@@ -17,7 +17,7 @@ KIT     := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
 SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing test unit signoff clean
+.PHONY: all layout extract lib verilog views benches netlist block equiv bench-block timing test unit signoff clean
 
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
@@ -91,6 +91,20 @@ views: layout lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/tumol.v verilog/
 	$(PYTHON) -m tumol.datasheet --lib-dir lib --out doc/characterisation.rst
+
+# --------------------------------------------------------------------------
+# Bench decks, generated and committed for signoff
+# --------------------------------------------------------------------------
+
+BENCH_DECKS   := benches/versus_kit.sp
+BENCH_SOURCES := tumol/bench/__init__.py tumol/bench/common.py tumol/cells.py \
+                 tumol/characterise/logic.py tumol/characterise/measure.py
+
+benches/%.sp: tumol/bench/%.py $(BENCH_SOURCES) | $(VENV)/ready
+	@mkdir -p $(@D)
+	$(PYTHON) -m tumol.bench.$* deck > $@
+
+benches: $(BENCH_DECKS)
 
 # --------------------------------------------------------------------------
 # Block

@@ -75,6 +75,16 @@ def test_energy_of_a_charge_pulse_less_leakage():
     assert found == pytest.approx(1e-14 * VDD, rel=0.02)
 
 
+def test_energy_counts_a_tail_against_leakage_from_operating_points():
+    # A 10 nA tail from 4 ns to the phase end, over a leakage of 1 nA
+    current = [-1e-9 - (1e-4 if 3 * NANO <= time < 3.1 * NANO else 0.0)
+               - (1e-8 if 4 * NANO <= time else 0.0) for time in TIMES]
+    found = common.energy(TIMES, current, VDD, FIRST, 2 * NANO, before=-1e-9, after=-1e-9)
+    assert found == pytest.approx((1e-14 + 7e-17) * VDD, rel=0.002)
+    # The tail at the phase end is taken for leakage without them
+    assert common.energy(TIMES, current, VDD, FIRST, 2 * NANO) < 1e-14 * VDD
+
+
 # --------------------------------------------------------------------------
 # Ratios, wins and pickers
 # --------------------------------------------------------------------------

@@ -242,3 +242,18 @@ def test_missing_flow_fails(tree):
     result = tree.make(check=False)
     assert result.returncode != 0
     assert "FLOW_HOME does not hold OpenROAD-flow-scripts" in result.stdout + result.stderr
+
+
+# --------------------------------------------------------------------------
+# Bench decks
+# --------------------------------------------------------------------------
+
+
+def test_benches_regenerates_a_deck_after_its_generator(tree):
+    tree.make("benches")
+    assert "python -m tumol.bench.versus_kit deck" in tree.calls()
+    tree.make("benches")
+    assert tree.calls() == []
+    tree.touch("tumol/bench/common.py")
+    tree.make("benches")
+    assert tree.calls() == ["python -m tumol.bench.versus_kit deck"]

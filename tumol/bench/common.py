@@ -63,14 +63,16 @@ def edge(times, values, vdd, direction, phase):
     return crossing(times, values, 0.5 * vdd, direction, phase, phase.begin)
 
 
-def energy(times, current, vdd, phase, trigger):
+def energy(times, current, vdd, phase, trigger, before=None, after=None):
     """Energy drawn from one supply over a phase, less leakage.
 
-    The phase's first and last currents are the leakage of the states
-    before and after the edge; a phase must settle before its end.
+    The leakage currents of the states before and after the edge are best
+    given from operating points, because stack nodes can still draw a slow
+    tail at the phase end.  Without them the phase's first and last
+    currents are taken, and a phase must settle before its end.
     """
     within(phase, trigger)
-    return measure.supply_energy(times, current, vdd, phase.begin, trigger, phase.end)
+    return measure.supply_energy(times, current, vdd, phase.begin, trigger, phase.end, before, after)
 
 
 def settled(times, values, level, vdd, phase, share=0.02):
