@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CASES, REPO, layout_current, make_environment
 from tumol import cells
+from tumol.bench import KIT_CELLS
 
 COPIED = ["Makefile", "requirements.txt", "cells", "tumol", "lef", "lib", "verilog", "signoff",
           "block/config.mk", "block/constraint.sdc", "block/make_tracks.tcl", "block/fastroute.tcl",
@@ -104,7 +105,7 @@ def test_first_make_builds_everything(tree):
     tree.make()
     calls = tree.calls()
     assert sorted(drawn(calls)) == sorted(cells.ORDER_ONE)
-    assert sorted(extracted(calls)) == sorted(cells.ORDER_ONE)
+    assert sorted(extracted(calls)) == sorted(cells.ORDER_ONE + KIT_CELLS)
     assert characterised(calls) and routed(calls)
     assert any(call.startswith("python block/generate.py --check") for call in calls)
 
@@ -122,6 +123,7 @@ def test_make_test_starts_from_the_built_views(tree):
     assert not characterised(calls) and not routed(calls)
     assert "python -m pytest -q -p no:cacheprovider tests" in calls
     assert "signoff run signoff/tumol.toml" in calls
+    assert calls[-1] == "python -m tumol.bench.hand --runs build/signoff/tumol/spec"
 
 
 def test_make_lib_keeps_current_cells(tree):
