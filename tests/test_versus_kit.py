@@ -266,7 +266,7 @@ def test_every_figure_name_carries_its_unit(good_folder, monkeypatch, capsys):
     _, figures, _, _ = run_post(good_folder, monkeypatch, capsys)
     unitless = ("_ratio", "_share", "static_energy_wins")
     assert all(name.endswith(("_fj", "_ps") + unitless) for name in figures)
-    assert len(figures) == 3 * 42 + 5 * 8 + 1
+    assert len(figures) == 3 * 42 + 11 * 8 + 1
 
 
 @pytest.mark.parametrize("spoil, says", [

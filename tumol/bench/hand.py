@@ -12,6 +12,7 @@ import sys
 import tempfile
 from dataclasses import dataclass
 
+from tumol import cells
 from tumol.bench.common import BenchError
 from tumol.characterise import spice
 
@@ -539,15 +540,19 @@ def chain_checks(corner, run, work, root="."):
 
 
 def versus_kit_check(corner, run, work, root="."):
-    """One cell's energy per transition against its switched capacitance."""
+    """The cell supply's energy per transition against the switched capacitance of Y."""
     from tumol.bench import versus_kit
+    from tumol.bench.common import greatest
     values = figures(run)
-    pin = versus_kit.slowest_input(values, VERSUS_KIT_CELL)
-    nodes = versus_kit_nodes(VERSUS_KIT_CELL, pin, versus_kit.held_levels(VERSUS_KIT_CELL, pin))
-    capacitance = switched_capacitance([node for part in nodes.values() for node in part],
-                                       pathlib.Path(work) / "versus_kit", corner, root)
-    name = versus_kit.energy_figure(VERSUS_KIT_CELL, pin)
-    return [Check(f"versus_kit {VERSUS_KIT_CELL} {pin}", corner.name, figure(values, name, run),
+    cell = VERSUS_KIT_CELL
+    delays = {pin: sum(figure(values, f"{cell}_{pin.lower()}_{edge}_delay_ps", run) for edge in ("rise", "fall"))
+              for pin in cells.cell(cell).inputs}
+    pin = greatest(delays)
+    levels = dict(versus_kit.SIDES[versus_kit.FUNCTION_OF[cell]][pin])
+    levels["CLK"] = 1 if cell.endswith("a_1") else 0
+    nodes = versus_kit_nodes(cell, pin, levels)["cell"]
+    capacitance = switched_capacitance(nodes, pathlib.Path(work) / "versus_kit", corner, root)
+    return [Check(f"versus_kit {cell} cell part", corner.name, figure(values, f"{cell}_cell_energy_fj", run),
                   0.5 * capacitance * corner.vdd ** 2 * 1e15, "fJ")]
 
 

@@ -315,6 +315,8 @@ def comparison_figures(comparison):
         (f"{name}_kit_load_share", common.ratio(theirs.parts["load"], theirs.energy)),
     ]
     figures += [(f"{name}_{edge}_delay_ratio", comparison.delay_ratio(edge)) for edge in EDGES]
+    figures += [(f"{name}_{part}_energy_fj", mine.parts[part] / FEMTO) for part in PARTS]
+    figures += [(f"{name}_kit_{part}_energy_fj", theirs.parts[part] / FEMTO) for part in PARTS]
     return figures
 
 
