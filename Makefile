@@ -17,7 +17,7 @@ KIT     := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
 SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing test unit signoff clean
+.PHONY: all layout extract lib verilog views netlist block equiv bench-block timing benches test unit signoff clean
 
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
@@ -151,6 +151,16 @@ timing: $(CHECKED)
 	        || { tail -20 $(BLOCK_BUILD)/sta_$$corner.log; exit 1; }; \
 	done
 	$(PYTHON) block/timing.py
+
+# --------------------------------------------------------------------------
+# Bench decks
+# --------------------------------------------------------------------------
+
+# Generated decks are committed, and signoff runs the committed copy.
+benches/chain20.sp: tumol/bench/chain20.py tumol/bench/common.py | $(VENV)/ready
+	$(PYTHON) -m tumol.bench.chain20 deck > $@
+
+benches: benches/chain20.sp
 
 # --------------------------------------------------------------------------
 # Tests

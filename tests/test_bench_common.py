@@ -75,6 +75,40 @@ def test_energy_of_a_charge_pulse_less_leakage():
     assert found == pytest.approx(1e-14 * VDD, rel=0.02)
 
 
+def _leaking_pulse(time):
+    # 2 uA before 2 ns, 1 uA after, and 100 uA from 3 to 3.1 ns
+    leakage = 2e-6 if time < 2 * NANO else 1e-6
+    return -leakage - (1e-4 if 3 * NANO <= time < 3.1 * NANO else 0.0)
+
+
+def test_energy_of_a_window_after_the_trigger():
+    current = [_leaking_pulse(time) for time in TIMES]
+    found = common.energy_between(TIMES, current, VDD, FIRST, 2 * NANO, 2.5 * NANO, 4 * NANO)
+    assert found == pytest.approx(1e-14 * VDD, rel=0.02)
+
+
+def test_energy_of_a_window_across_the_trigger():
+    # Each side of the trigger loses its own leakage, so only the pulse is left
+    current = [_leaking_pulse(time) for time in TIMES]
+    found = common.energy_between(TIMES, current, VDD, FIRST, 2 * NANO, 1.5 * NANO, 4 * NANO)
+    assert found == pytest.approx(1e-14 * VDD, rel=0.02)
+
+
+def test_windows_add_up_to_the_phase():
+    current = [_leaking_pulse(time) for time in TIMES]
+    whole = common.energy(TIMES, current, VDD, FIRST, 2 * NANO)
+    parts = (common.energy_between(TIMES, current, VDD, FIRST, 2 * NANO, FIRST.begin, 3.05 * NANO)
+             + common.energy_between(TIMES, current, VDD, FIRST, 2 * NANO, 3.05 * NANO, FIRST.end))
+    assert parts == pytest.approx(whole, rel=1e-9)
+
+
+@pytest.mark.parametrize("begin, end", [(0.99, 4.0), (10.0, 11.01), (4.0, 4.0)])
+def test_window_outside_its_phase_is_refused(begin, end):
+    current = [_leaking_pulse(time) for time in TIMES]
+    with pytest.raises(BenchError, match="window"):
+        common.energy_between(TIMES, current, VDD, FIRST, 2 * NANO, begin * NANO, end * NANO)
+
+
 # --------------------------------------------------------------------------
 # Ratios, wins and pickers
 # --------------------------------------------------------------------------

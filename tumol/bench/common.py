@@ -73,6 +73,20 @@ def energy(times, current, vdd, phase, trigger):
     return measure.supply_energy(times, current, vdd, phase.begin, trigger, phase.end)
 
 
+def energy_between(times, current, vdd, phase, trigger, begin, end):
+    """Energy drawn from begin to end inside one phase, less the leakage that energy() takes off there."""
+    within(phase, trigger)
+    if not phase.begin <= begin < end <= phase.end:
+        raise BenchError(f"phase {phase.name}: window {begin:.4g} to {end:.4g} s does not lie inside "
+                         f"{phase.begin:.4g} to {phase.end:.4g} s")
+    drawn = -vdd * measure.integral(times, current, begin, end)
+    before = measure.value_at(times, current, phase.begin)
+    after = measure.value_at(times, current, phase.end)
+    early = max(0.0, min(end, trigger) - begin)
+    late = max(0.0, end - max(begin, trigger))
+    return drawn + vdd * (before * early + after * late)
+
+
 def settled(times, values, level, vdd, phase, share=0.02):
     """Refuse a node that is not within share of vdd of level at its phase's end."""
     found = measure.value_at(times, values, phase.end)
