@@ -96,7 +96,8 @@ views: layout lib verilog
 # Bench decks, generated and committed for signoff
 # --------------------------------------------------------------------------
 
-BENCH_DECKS   := benches/versus_kit.sp
+# signoff runs the committed copies
+BENCH_DECKS   := benches/versus_kit.sp benches/chain20.sp
 BENCH_SOURCES := tumol/bench/__init__.py tumol/bench/common.py tumol/cells.py \
                  tumol/characterise/logic.py tumol/characterise/measure.py
 
