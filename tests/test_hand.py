@@ -194,3 +194,10 @@ def test_precharge_current_of_a_chain_cell(tmp_path):
     released = hand.saturation_current("tumol_nor4a_1", TYP, tmp_path / "released", REPO, released=True)
     assert 10e-6 < current < 200e-6
     assert released > current
+
+
+def test_hand_checks_without_bench_runs_fail(tmp_path, capsys):
+    out = tmp_path / "report.txt"
+    assert hand.main(["--runs", str(tmp_path / "none"), "--work", str(tmp_path / "work"), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "no post output" in capsys.readouterr().err

@@ -257,7 +257,7 @@ class Check:
 
     def line(self):
         verdict = "pass" if self.passed else "FAIL"
-        return (f"{self.name:<28} {self.corner:<16} {self.measured:>10.4g} {self.hand:>10.4g} {self.unit:<3} "
+        return (f"{self.name:<36} {self.corner:<16} {self.measured:>10.4g} {self.hand:>10.4g} {self.unit:<3} "
                 f"{self.ratio:>6.3f}  {self.band[0]:.3f} to {self.band[1]:.3f}  {verdict}")
 
 
@@ -531,10 +531,11 @@ def chain_checks(corner, run, work, root="."):
     add("chain precharge time", "precharge_ns", ripple * 1e9, "ns")
 
     from tumol.bench import chain20
-    waits = chain20.waiting_times(chain20.load_waves(run), corner.vdd)
+    waits = chain20.waiting(chain20.load_waves(run), corner.vdd)
     currents = {cell: saturation_current(cell, corner, work / "contention" / cell, root) for cell in DML_CHAIN}
-    contention = sum(count * currents[chain_cell(DML_CHAIN, level)] * wait
-                     for level, (count, wait) in waits.items()) * corner.vdd
+    # An input that releases before its CLK edge costs no contention
+    contention = sum(count * currents[chain_cell(DML_CHAIN, level)] * max(0.0, wait)
+                     for level, count, wait in waits) * corner.vdd
     add("chain contention energy", "contention_energy_fj", contention * 1e15, "fJ")
     return checks
 
@@ -574,7 +575,7 @@ def main(argv=None):
         print(f"hand checks failed: {problem}", file=sys.stderr)
         return 1
 
-    header = f"{'check':<28} {'corner':<16} {'measured':>10} {'hand':>10} {'':<3} {'ratio':>6}  band"
+    header = f"{'check':<36} {'corner':<16} {'measured':>10} {'hand':>10} {'':<3} {'ratio':>6}  band"
     lines = [header] + [check.line() for check in checks]
     failed = [check for check in checks if not check.passed]
     lines.append(f"{len(checks) - len(failed)} of {len(checks)} hand checks pass")
