@@ -582,6 +582,10 @@ def main(argv=None):
     out = pathlib.Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
+    table = ["check,corner,measured,hand,unit,ratio,low,high,passed"]
+    table += [f"{check.name},{check.corner},{check.measured:.6g},{check.hand:.6g},{check.unit},{check.ratio:.4f},"
+              f"{check.band[0]:.4f},{check.band[1]:.4f},{int(check.passed)}" for check in checks]
+    out.with_suffix(".csv").write_text("\n".join(table) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
 
