@@ -18,13 +18,17 @@ fault (each table measured in its fastest side state) by arcs. The unit tests ar
 The block wakeup_match of TUMOL Architecture, section 6, is generated from the
 order-1 cells, proved equal to its RTL in static mode, placed and routed, and
 passes ``signoff`` routed (DRC and LVS of the block). Its static-mode timing
-at both corners is in the datasheet, section 7. The benches are not built.
+at both corners is in the datasheet, section 7. The two proof benches of
+TUMOL Architecture, sections 5.1 and 5.2, run in ``signoff run`` at both
+corners, and ``make hand-checks`` compares each kind of their figures with a
+hand sum or a second simulation (datasheet, section 8).
 
 The work still open is held in issue-sized steps. Dynamic-mode timing and the
-post-route critical-path decks of the block are a step of their own. The 20-stage chain, the fast corner, Monte Carlo hold analysis, the
-footed variants and the cells AOI22, OAI22, NAND8 and NOR6 are later steps of
-the plan. The kit comparison bench of TUMOL Architecture, section 5.1, stands
-on the sign-off pending list and is not yet part of any step.
+post-route critical-path decks of the block are a step of their own. The fast
+corner, Monte Carlo hold analysis, the footed variants, the AOI21 and OAI21
+chains of ``make study`` and the cells AOI22, OAI22, NAND8 and NOR6 are later
+steps of the plan. The specification row static_energy_wins is met at the
+slow corner only and stands on the pending list.
 
 2. Findings of the design review
 ================================
@@ -82,25 +86,30 @@ will cover it. Pending rows are those of the sign-off pending list.
        takes longer than evaluation and draws most of the cycle's charge.
      - high
      - Sections 5.2, 5.3 and 6.2, footed variants in section 10
-     - Nothing. The chain is not built, and the block has run in static
-       mode only.
-     - The chain step reports ``precharge_ns``, ``dynamic_period_ns`` and
-       ``contention_share`` (pending row plan:bench:chain20), and the
-       precharge hand check comes with it (plan:bench:hand_checks). The
-       block's precharge figure comes with the dynamic-timing step
-       (plan:block:critical). Footed variants belong to a later
-       release (plan:cells:footed_variants).
+     - The chain bench ``chain20`` in ``signoff run`` at both corners. In
+       the run of commit 4fe2cdc on 2026-12-23 precharge took 1.21 ns (typ)
+       and 2.08 ns (slow) against 0.81 and 1.30 ns for evaluation, and
+       ``contention_share`` was 0.92 at both corners. ``make hand-checks``
+       compares the precharge time with a ripple sum from each cell's
+       precharge current and the contention energy with that current times
+       each level's measured waiting time (datasheet, section 8.3).
+     - The block's precharge figure comes with the dynamic-timing step
+       (plan:block:critical). Footed variants belong to a later release
+       (plan:cells:footed_variants).
    * - 4
      - The energy comparison left out the loads' supply. The slow edge of a
        minimum-width network makes the three sg13g2_inv_1 loads conduct, so
        tumol_nor4a_1 against sg13g2_nor4_1 moves from 0.78 to 1.13.
      - medium
      - Section 5.1
-     - Nothing. The ``versus_kit`` bench is not written (pending rows
-       plan:bench:versus_kit and tumol:spec:static_energy_wins).
-     - The kit comparison bench, with driver, cell and loads on separate
-       supplies and the load share printed. No issue holds it yet. It
-       simulates extracted netlists only, so it does not wait for issue 3.
+     - The bench ``versus_kit`` in ``signoff run`` at both corners, with
+       driver, cell and loads on supplies of their own and the load share
+       printed beside each ratio. In the run of commit 4fe2cdc on
+       2026-12-23 tumol_nor4a_1 spent 1.18 times the energy of
+       sg13g2_nor4_1 at typ, with a load share of 0.44 against 0.22, and
+       every miss at both corners spent most over its kit cell in the load.
+     - The row static_energy_wins (4 wins at typ, 5 at slow, at least 5
+       needed) stays on the pending list with its misses.
    * - 5
      - The platform's tracks put Metal2 at 0.42 um while pins sit on the
        0.48 um site grid, so a pin's Metal2 crossing lands on a track for
@@ -140,11 +149,10 @@ will cover it. Pending rows are those of the sign-off pending list.
        with the slowest side state found at one grid point. In the CI run of
        commit 081ac8c on 2026-12-22 (fresh clone, two cores) it took 119 s
        for eight cells at two corners, and the whole of ``make test`` took
-       517 s. The CI budget records each stage of that run. There is no
-       chain yet.
-     - The chain step keeps only the reference's chain in CI, with the AOI21
-       and OAI21 chains under ``make study``. Each later step adds its own
-       measured stage to the CI budget.
+       517 s. The CI budget records each stage of that run. Only the
+       reference's chain runs in CI, one transient for each corner.
+     - The AOI21 and OAI21 chains of ``make study`` (plan:study:chains).
+       Each later step adds its own measured stage to the CI budget.
    * - 8
      - Only six Metal1 track centres between the rails are legal next to
        0.44 um rails (0.52 to 3.26 um), not eight.
@@ -160,10 +168,12 @@ will cover it. Pending rows are those of the sign-off pending list.
      - low
      - None needed. Sections 5.1 and 5.2 state how each bench loads its
        cells.
-     - Nothing. Neither bench is built.
-     - The kit comparison bench gives both cells the same load
-       (plan:bench:versus_kit, no issue yet). The chain step loads each
-       family with its own cells (plan:bench:chain20).
+     - ``versus_kit`` loads both cells with the same three sg13g2_inv_1,
+       and ``chain20`` loads each family with its own cells, both in
+       ``signoff run`` at both corners. In the run of commit 4fe2cdc on
+       2026-12-23 the switched capacitance of the extracted netlists was
+       309 fF for the DML chain and 481 fF for the kit chain at typ.
+     - Nothing.
 
 3. Later findings
 =================
