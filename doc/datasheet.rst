@@ -280,6 +280,6 @@ loads. The 20-stage chain is 2.1 to 2.4 times slower than the kit chain in
 static mode and uses 0.65 times its energy. In dynamic mode it evaluates 3.3
 times faster than the kit chain's static delay, but its precharge ripples
 from stage to stage and takes longer than evaluation, so precharge sets the
-dynamic period and draws 0.92 of the cycle's energy.
+dynamic period, and 0.92 of the cycle's energy is drawn while it ripples.
 
 .. include:: benches.rst
