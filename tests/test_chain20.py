@@ -167,6 +167,7 @@ def expected(run=Run()):
         "contention_share": window / cycle,
         "contention_energy_fj": run.contention_pulse * (run.precharge_ns - STEP_NS) * VDD + late
         - run.static_pulses[1] * VDD,
+        "evaluate_energy_fj": run.evaluate_pulse * VDD,
         "kit_static_delay_ns": (run.kit_rise_ns + run.kit_fall_ns) / 2,
         "kit_static_energy_fj": kit,
         "static_energy_ratio": static / kit,

@@ -108,6 +108,16 @@ def test_chain_nodes_count_each_switched_node():
     assert sum(1 for cell, net, _ in nodes if net == "Y") == 20 + 41
 
 
+def test_chain_nodes_of_one_cell():
+    rising = hand.chain_nodes(hand.DML_CHAIN, only="tumol_nand4b_1")
+    # Ten stages with three loads each, two copies beside each of the ten
+    assert sum(1 for cell, net, _ in rising if net == "Y") == 10 + 20
+    assert sum(1 for cell, net, _ in rising if net == "A") == 30
+    assert all(cell == "tumol_nand4b_1" for cell, net, _ in rising if net == "Y")
+    falling = hand.chain_nodes(hand.DML_CHAIN, only="tumol_nor4a_1")
+    assert len(rising) + len(falling) == len(hand.chain_nodes(hand.DML_CHAIN))
+
+
 def test_static_clock_levels_of_the_chain():
     assert hand.held_levels("tumol_nor4a_1") == {"B": 0, "C": 0, "D": 0, "CLK": 1}
     assert hand.held_levels("tumol_nand4b_1") == {"B": 1, "C": 1, "D": 1, "CLK": 0}

@@ -299,6 +299,7 @@ def figures(waves, vdd):
     cycle = _energy(waves, vdd, rise, counted, clock_rise) + _energy(waves, vdd, fall, counted, clock_fall)
     contention = sum(common.energy_between(times, _current(waves, name), vdd, fall, clock_fall,
                                            clock_fall, clock_fall + precharge) for name in counted)
+    evaluated = _energy(waves, vdd, rise, ("dynamic",), clock_rise)
     static_fall = common.edge(times, _voltage(waves, stage_node("static", 0)), vdd, "fall", fall)
     extra = (_energy(waves, vdd, fall, ("dynamic",), clock_fall)
              - _energy(waves, vdd, fall, ("static",), static_fall))
@@ -314,6 +315,7 @@ def figures(waves, vdd):
         ("dynamic_energy_fj", cycle / FEMTO),
         ("contention_share", common.ratio(contention, cycle)),
         ("contention_energy_fj", extra / FEMTO),
+        ("evaluate_energy_fj", evaluated / FEMTO),
         ("kit_static_delay_ns", kit_delay / NANO),
         ("kit_static_energy_fj", kit_energy / FEMTO),
         ("static_energy_ratio", common.ratio(static_energy, kit_energy)),

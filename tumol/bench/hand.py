@@ -304,17 +304,22 @@ def held_levels(cell):
     return levels
 
 
-def chain_nodes(family):
-    """(cell, net, held inputs) switched per input transition: each stage's output and its loads' inputs."""
+def chain_nodes(family, only=None):
+    """(cell, net, held inputs) switched per input transition: each stage's output and its loads' inputs.
+
+    With only, the nets driven by that cell alone.
+    """
     nodes = []
     for level in range(1, STAGES + 1):
         driver = chain_cell(family, level)
         load = chain_cell(family, level + 1)
-        nodes.append((driver, "Y", held_levels(driver)))
-        nodes += [(load, "A", None)] * 3
+        if only in (None, driver):
+            nodes.append((driver, "Y", held_levels(driver)))
+            nodes += [(load, "A", None)] * 3
         # The copies beside the next stage switch their outputs too
         copies = 3 if level == STAGES else 2
-        nodes += [(load, "Y", held_levels(load))] * copies
+        if only in (None, load):
+            nodes += [(load, "Y", held_levels(load))] * copies
     return nodes
 
 
@@ -526,6 +531,10 @@ def chain_checks(corner, run, work, root="."):
         add(f"{label} static delay", f"{prefix}static_delay_ns", 0.5 * (rise + fall), "ns", DELAY_BAND)
         if family == DML_CHAIN:
             add("chain evaluate delay", "evaluate_delay_ns", rise, "ns", DELAY_BAND)
+
+    # Evaluation charges the Type B outputs from the chain's supply, each by a whole swing
+    rising = switched_capacitance(chain_nodes(DML_CHAIN, only=DML_CHAIN[1]), work / "evaluation", corner, root)
+    add("chain evaluation energy", "evaluate_energy_fj", rising * corner.vdd ** 2 * 1e15, "fJ")
 
     ripple, _ = precharge_estimate(DML_CHAIN, corner, work / "precharge", root)
     add("chain precharge time", "precharge_ns", ripple * 1e9, "ns")

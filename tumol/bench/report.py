@@ -21,6 +21,7 @@ CHAIN_ROWS = [
     ("dynamic_period_ns", None, "dynamic period (ns)"),
     ("static_energy_fj", "kit_static_energy_fj", "static energy per transition (fJ)"),
     ("dynamic_energy_fj", None, "dynamic energy per cycle (fJ)"),
+    ("evaluate_energy_fj", None, "chain supply energy in evaluation (fJ)"),
     ("contention_energy_fj", None, "contention energy per cycle (fJ)"),
     ("contention_share", None, "share drawn while precharge ripples"),
     ("static_energy_ratio", None, "static energy, DML over kit"),
