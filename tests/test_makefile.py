@@ -256,6 +256,9 @@ def test_benches_regenerates_a_deck_after_its_generator(tree):
     assert "python -m tumol.bench.versus_kit deck" in tree.calls()
     tree.make("benches")
     assert tree.calls() == []
-    tree.touch("tumol/bench/common.py")
+    tree.touch("tumol/bench/versus_kit.py")
     tree.make("benches")
     assert tree.calls() == ["python -m tumol.bench.versus_kit deck"]
+    tree.touch("tumol/bench/common.py")
+    tree.make("benches")
+    assert sorted(tree.calls()) == ["python -m tumol.bench.chain20 deck", "python -m tumol.bench.versus_kit deck"]
