@@ -87,7 +87,7 @@ will cover it. Pending rows are those of the sign-off pending list.
      - high
      - Sections 5.2, 5.3 and 6.2, footed variants in section 10
      - The chain bench ``chain20`` in ``signoff run`` at both corners. In
-       the run of commit 4fe2cdc on 2026-12-23 precharge took 1.21 ns (typ)
+       the CI run of commit 6b01269 on 2026-12-23 precharge took 1.21 ns (typ)
        and 2.08 ns (slow) against 0.81 and 1.30 ns for evaluation, and
        ``contention_share`` was 0.92 at both corners. ``make hand-checks``
        compares the precharge time with a ripple sum from each cell's
@@ -104,8 +104,8 @@ will cover it. Pending rows are those of the sign-off pending list.
      - Section 5.1
      - The bench ``versus_kit`` in ``signoff run`` at both corners, with
        driver, cell and loads on supplies of their own and the load share
-       printed beside each ratio. In the run of commit 4fe2cdc on
-       2026-12-23 tumol_nor4a_1 spent 1.18 times the energy of
+       printed beside each ratio. In the CI run of commit 6b01269
+       on 2026-12-23 tumol_nor4a_1 spent 1.18 times the energy of
        sg13g2_nor4_1 at typ, with a load share of 0.44 against 0.22, and
        every miss at both corners spent most over its kit cell in the load.
      - The row static_energy_wins (4 wins at typ, 5 at slow, at least 5
@@ -170,8 +170,8 @@ will cover it. Pending rows are those of the sign-off pending list.
        cells.
      - ``versus_kit`` loads both cells with the same three sg13g2_inv_1,
        and ``chain20`` loads each family with its own cells, both in
-       ``signoff run`` at both corners. In the run of commit 4fe2cdc on
-       2026-12-23 the switched capacitance of the extracted netlists was
+       ``signoff run`` at both corners. In the CI run of commit 6b01269
+       on 2026-12-23 the switched capacitance of the extracted netlists was
        309 fF for the DML chain and 481 fF for the kit chain at typ.
      - Nothing.
 
