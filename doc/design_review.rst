@@ -14,7 +14,10 @@ slow_1p08V_125C, and the Verilog models are generated from the typical one.
 ``signoff run signoff/tumol.toml`` passes drc, lvs, lef, abutment, original,
 pex, liberty, logic, arcs and rebuilt on all eight cells. Its faults check
 catches the four planted layout faults by lvs and a planted characteriser
-fault (each table measured in its fastest side state) by arcs. The unit tests are in tests/.
+fault (each table measured in its fastest side state) by arcs. Two planted
+bench faults, an inverse versus_kit ratio and the chain's static energy
+counted per cycle, are caught by the benches' own tests. The unit tests are in
+tests/.
 The block wakeup_match of TUMOL Architecture, section 6, is generated from the
 order-1 cells, proved equal to its RTL in static mode, placed and routed, and
 passes ``signoff`` routed (DRC and LVS of the block). Its static-mode timing
