@@ -104,7 +104,8 @@ def level(stage, evaluated, vdd):
 # Deck
 # --------------------------------------------------------------------------
 
-def _cell(circuit, stage):
+def cell(circuit, stage):
+    """Cell of a stage; stage 21 stands for the loads behind stage 20."""
     if circuit == "kit":
         return "sg13g2_nor4_1" if is_nor(stage) else "sg13g2_nand4_1"
     return "tumol_nor4a_1" if is_nor(stage) else "tumol_nand4b_1"
@@ -114,14 +115,14 @@ def _instance(circuit, stage, name, source, output):
     supply = SUPPLIES[circuit].net
     nor = is_nor(stage)
     side = "0" if nor else supply
-    cell = _cell(circuit, stage)
+    model = cell(circuit, stage)
     if circuit == "kit":
-        return f"x{name} {output} {source} {side} {side} {side} {supply} 0 {cell}"
+        return f"x{name} {output} {source} {side} {side} {side} {supply} 0 {model}"
     if circuit == "static":
         clock = supply if nor else "0"
     else:
         clock = CLOCK_A if nor else CLOCK_B
-    return f"x{name} {source} {side} {side} {side} {clock} {output} {supply} 0 {cell}"
+    return f"x{name} {source} {side} {side} {side} {clock} {output} {supply} 0 {model}"
 
 
 def _chain(circuit):

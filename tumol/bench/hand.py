@@ -9,11 +9,11 @@ import pathlib
 import re
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 
 from tumol import cells
-from tumol.bench.common import BenchError
+from tumol.bench import chain20, versus_kit
+from tumol.bench.common import BenchError, greatest
 from tumol.characterise import spice
 
 # A check passes when measured over hand lies in this band, so that a
@@ -284,15 +284,21 @@ def figure(values, name, folder):
 # The twenty-stage chain, described for the hand sums
 # --------------------------------------------------------------------------
 
-STAGES = 20
-DML_CHAIN = ("tumol_nor4a_1", "tumol_nand4b_1")
-KIT_CHAIN = ("sg13g2_nor4_1", "sg13g2_nand4_1")
+# The chain's shape is the bench's own
+STAGES = chain20.STAGES
+DML_CHAIN = (chain20.cell("static", 1), chain20.cell("static", 2))
+KIT_CHAIN = (chain20.cell("kit", 1), chain20.cell("kit", 2))
 SIDE = {"nor4": 0, "nand4": 1}
 
 
 def chain_cell(family, level):
     """Cell whose input is level's net; level 1 is the first stage."""
     return family[(level - 1) % 2]
+
+
+def copies(level):
+    """Copies of the next stage's cell on a stage's output, beside the next stage itself."""
+    return chain20.level_cells(level + 1) - (0 if level == STAGES else 1)
 
 
 def held_levels(cell):
@@ -317,9 +323,8 @@ def chain_nodes(family, only=None):
             nodes.append((driver, "Y", held_levels(driver)))
             nodes += [(load, "A", None)] * 3
         # The copies beside the next stage switch their outputs too
-        copies = 3 if level == STAGES else 2
         if only in (None, load):
-            nodes += [(load, "Y", held_levels(load))] * copies
+            nodes += [(load, "Y", held_levels(load))] * copies(level)
     return nodes
 
 
@@ -377,7 +382,7 @@ def chain_verilog(family):
         lines.append(instance(chain_cell(family, level), f"s{level}", f"n{level - 1}", f"n{level}"))
     for level in range(1, STAGES + 1):
         load = chain_cell(family, level + 1)
-        for copy in range(3 if level == STAGES else 2):
+        for copy in range(copies(level)):
             lines.append(instance(load, f"c{level}_{copy}", f"n{level}", ""))
     lines += ["endmodule", ""]
     return "\n".join(lines)
@@ -462,10 +467,8 @@ def saturation_deck(cell, corner, netlist, released=False):
     levels["CLK"] = 0 if type_a else 1
     levels["A"] = (1 if "nor4" in cell else 0) ^ released
     evaluated = 0 if type_a else 1
-    models = spice.kit_root() / "models" / "cornerMOSlv.lib"
-    lines = [f"precharge current of {cell}", f".lib \"{models}\" mos_{corner.process}",
-             f".include \"{pathlib.Path(netlist).resolve()}\"", f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+    lines = [f"precharge current of {cell}", *spice.header(corner, netlist), f".param vdd={corner.vdd:g}",
+             "vdd vdd 0 {vdd}", "vss vss 0 0",
              "vy y 0 " + ("{vdd}" if evaluated else "0")]
     for pin, level in sorted(levels.items()):
         lines.append(f"v{pin.lower()} in_{pin.lower()} 0 " + ("{vdd}" if level else "0"))
@@ -539,7 +542,6 @@ def chain_checks(corner, run, work, root="."):
     ripple, _ = precharge_estimate(DML_CHAIN, corner, work / "precharge", root)
     add("chain precharge time", "precharge_ns", ripple * 1e9, "ns")
 
-    from tumol.bench import chain20
     waits = chain20.waiting(chain20.load_waves(run), corner.vdd)
     currents = {cell: saturation_current(cell, corner, work / "contention" / cell, root) for cell in DML_CHAIN}
     # An input that releases before its CLK edge costs no contention
@@ -551,8 +553,6 @@ def chain_checks(corner, run, work, root="."):
 
 def versus_kit_check(corner, run, work, root="."):
     """The cell supply's energy per transition against the switched capacitance of Y."""
-    from tumol.bench import versus_kit
-    from tumol.bench.common import greatest
     values = figures(run)
     cell = VERSUS_KIT_CELL
     delays = {pin: sum(figure(values, f"{cell}_{pin.lower()}_{edge}_delay_ps", run) for edge in ("rise", "fall"))
