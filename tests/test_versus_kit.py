@@ -127,7 +127,7 @@ def _input_middles():
 def spec(name, index, count):
     """Delays in s by output edge, and energies in J by part and input edge."""
     rank = (index + 1) % count
-    kit = name in versus_kit.KIT_CELLS
+    kit = name in versus_kit.KIT_COMPARED
     delays = {"rise": (0.05 if kit else 0.1 + 0.02 * rank) * NANO, "fall": (0.05 + 0.01 * rank) * NANO}
     number = versus_kit.COMPARED.index(name)
     load = 1.5 if kit else 2.0 if name == "tumol_nor4b_1" else 1.0 + 0.1 * number

@@ -53,8 +53,8 @@ FUNCTION_OF = {kit: function for function, (_, _, kit) in cells.FUNCTIONS.items(
 FUNCTION_OF.update({name: function for name in cells.ORDER_ONE for function, (_, _, kit) in cells.FUNCTIONS.items()
                     if cells.cell(name).kit_cell == kit})
 
-KIT_CELLS = [kit for _, _, kit in cells.FUNCTIONS.values()]
-COMPARED = list(cells.ORDER_ONE) + KIT_CELLS
+KIT_COMPARED = [kit for _, _, kit in cells.FUNCTIONS.values()]
+COMPARED = list(cells.ORDER_ONE) + KIT_COMPARED
 
 
 # --------------------------------------------------------------------------
@@ -73,7 +73,7 @@ class Circuit:
 
     @property
     def kit(self):
-        return self.cell in KIT_CELLS
+        return self.cell in KIT_COMPARED
 
     @property
     def tag(self):
