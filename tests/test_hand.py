@@ -206,6 +206,22 @@ def test_precharge_current_of_a_chain_cell(tmp_path):
     assert released > current
 
 
+def test_precharge_estimate_takes_the_released_current(tmp_path, monkeypatch):
+    calls = []
+
+    def current(cell, corner, folder, root=".", released=False):
+        calls.append((cell, released))
+        return 40e-6 if released else 10e-6
+
+    monkeypatch.setattr(hand, "saturation_current", current)
+    monkeypatch.setattr(hand, "switched_capacitance", lambda nodes, folder, corner, root=".": 2e-15)
+    total, currents = hand.precharge_estimate(hand.DML_CHAIN, TYP, tmp_path)
+    assert sorted(calls) == sorted((cell, True) for cell in hand.DML_CHAIN)
+    assert currents == {cell: 40e-6 for cell in hand.DML_CHAIN}
+    swing = 0.5 * (hand.STAGES - 1) + 0.9
+    assert total == pytest.approx(2e-15 * swing * 1.2 / 40e-6)
+
+
 def test_hand_checks_without_bench_runs_fail(tmp_path, capsys):
     out = tmp_path / "report.txt"
     assert hand.main(["--runs", str(tmp_path / "none"), "--work", str(tmp_path / "work"), "--out", str(out)]) == 1

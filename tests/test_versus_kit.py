@@ -301,5 +301,9 @@ def test_post_outside_signoff_fails(monkeypatch, capsys, good_folder):
 
 
 def test_figures_are_finite_numbers(good_folder, monkeypatch, capsys):
-    _, figures, _, _ = run_post(good_folder, monkeypatch, capsys)
+    code, figures, _, err = run_post(good_folder, monkeypatch, capsys)
+    assert code == 0, err
+    names = {figure for name in versus_kit.COMPARED for figure in expected(name)}
+    names |= {f"{name}_static_energy_ratio" for name in cells.ORDER_ONE} | {"static_energy_wins"}
+    assert names <= set(figures)
     assert all(math.isfinite(value) for value in figures.values())
