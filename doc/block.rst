@@ -5,9 +5,10 @@ TUMOL wakeup_match Block
 The block wakeup_match is the 16-bit address-match and priority path of a
 sensor-node wake-up unit. It is built from the TUMOL order-1 cells and kit
 cells of sg13g2_stdcell, and runs in static mode or, with fast asserted, in
-dynamic mode. Static mode is built, proved and timed. Dynamic-mode timing and
-the rules of section 5 are requirements that are not run yet. Figures of the
-routed block are given in the datasheet, section 7.
+dynamic mode. Static mode is built, proved and timed, and dynamic mode is
+timed phase by phase and held to rules (a) to (c) of section 5. Neither mode
+is simulated as a routed block yet (section 4.5). Figures of the routed block
+are given in the datasheet, section 7.
 
 1. Function
 ===========
@@ -380,21 +381,32 @@ path of a phase moves a DML output against that phase.
 
 The capture edge also starts precharge, so a DML output that feeds a capture
 register may move before that register's hold window closes on the same
-falling clk edge. In a run of ``make timing`` outside CI with the buffer
-trees alone, both DML clocks switched before the registers' clock, and the
-precharge run put the hold slack of grant_reg_5 at -0.106 ns (typ) and
--0.108 ns (slow), with grant_reg_2, grant_reg_4 and wake_reg close behind and
-grant_reg_3 at -0.014 ns (typ). A delay cell (sg13g2_dlygate4sd2_1) at the
-root of both DML trees instead, as in the CI run of commit 0edead3, met hold
-but added its delay to the high half, and a run outside CI on that design
-found the precharge edge closing the evaluation gates up to 0.110 ns after
-launched data had reached them. The design
-therefore holds D of those five registers with a delay cell each and keeps
-the DML clocks ahead of the register clock. The cells lengthen only the
-evaluate paths into those registers. grant_reg_4 now leads the high half by
-13 ps (typ) over grant_reg_6, the worst register without a delay cell. In
-static mode the cells lie on the grant_reg_4 path, which is the static
-critical path.
+falling clk edge. With the buffer trees alone, both DML clocks switched
+before the registers' clock. The precharge reports of ``make timing`` on
+commit 770f734, run outside CI, give the hold slacks listed below.
+
+==============  =============  ===============
+endpoint        typ_1p20V_25C  slow_1p08V_125C
+==============  =============  ===============
+grant_reg_5/D   -0.106 ns      -0.108 ns
+grant_reg_4/D   -0.101 ns      -0.098 ns
+grant_reg_2/D   -0.095 ns      -0.088 ns
+wake_reg/D      -0.065 ns      -0.033 ns
+grant_reg_3/D   -0.014 ns      0.040 ns
+==============  =============  ===============
+
+A delay cell (sg13g2_dlygate4sd2_1) at the root of both DML trees instead met
+hold but added its delay to the high half. ``make timing`` on commit 6437f16,
+run outside CI on that design, put grant_reg_5 at 0.069 ns (typ) and found
+launched data at eval_a_1/A with a margin of -0.110 ns (typ) and -0.104 ns
+(slow) against the gate's closing edge. All but 10 ps (typ) and 4 ps (slow) of
+that margin is the 0.1 ns clock uncertainty. The design therefore holds D of
+those five registers with a delay cell each and keeps the DML clocks ahead of
+the register clock. The cells lengthen only the evaluate paths into those
+registers. In ``make timing`` on commit 0cae2f5, run outside CI, grant_reg_4
+leads the high half by 13 ps (typ) over grant_reg_6, the worst register
+without a delay cell. In static mode the cells lie on the grant_reg_4 path,
+which is the static critical path.
 
 4.4 Precharge arcs
 ------------------
@@ -440,7 +452,7 @@ yet.
 =========================
 
 The rules below hold for the block in dynamic mode, in addition to sections 2
-and 4. Each comes from a case of the second review of the plan (issue 6).
+and 4. Each comes from a case of the second design review of the plan.
 
 (a) Hold on the shortest DML path into each capture register is timed by the
     precharge run of section 4.2 at both corners, with the register clock

@@ -91,8 +91,8 @@ Every LEF abstract gives each input pin an ``ANTENNAGATEAREA`` (model OXIDE1)
 and Y an ``ANTENNADIFFAREA``, both on Metal1, in the form of the kit's LEF.
 The generator measures them on the drawn GDS, as GatPoly over Activ on the
 pin's net and as Activ outside GatPoly on the net of Y. The following table
-gives the figures of lef/ as written by ``make views`` on 2026-12-22, beside
-those of the kit cell compared, read from the kit's LEF.
+gives the figures of lef/ as last written by ``make views`` for commit
+af13222, beside those of the kit cell compared, read from the kit's LEF.
 
 ================  ==========  ========  ========  ================  ==========  ========
 cell              data gate   CLK gate  Y diff.   kit cell          data gate   Y diff.
@@ -111,9 +111,9 @@ tumol_nor4b_1     0.1651      0.0195    0.7033    sg13g2_nor4_1     0.2418      
 Each data input drives one 0.15 um device and one device of the kit's _1
 width, so its gate area is 0.13 um times 0.89 um (Type A) or 1.27 um
 (Type B). The unit tests compare the figure of A1 on tumol_aoi21a_1 with that
-product, and the figure of Y with the sum of ad and as on Y in the netlist
-that ``signoff extract`` writes. Both agreed exactly in the run of
-2026-12-22.
+product to 1e-9 um2, and the figure of Y with the sum of ad and as on Y in
+the netlist that ``signoff extract`` writes to 1 %. Both tests passed in the
+run of ``pytest tests/test_antenna.py`` on commit 0cae2f5 outside CI.
 
 6. Timing and power views
 =========================
@@ -200,8 +200,8 @@ ihp-sg13g2 (block/config.mk), with routing tracks at 0.48 um in x and
 following table gives the cells of the routed netlist in the CI run of commit
 8c124e9 on 2026-12-23, which include the port buffers, register clock tree and
 dummy clock loads added by the flow, and the two DML clock trees and five hold
-delays of the generator (doc/block.rst, section 2). A run of ``make block`` from the same
-sources outside CI, on four cores, gave the same figures.
+delays of the generator (doc/block.rst, section 2). The ``make`` run of
+commit 6a0cb1c outside CI, on eight cores, gave the same cell counts.
 
 ====================  =====  ================  =====
 cell                  count  cell              count

@@ -233,8 +233,8 @@ form.
      - Section 6.4
      - The precharge run of ``make timing`` checks hold at every capture
        register, and launched data against the closing edge of every
-       evaluation gate. With the buffer trees alone it found -0.106 ns (typ)
-       at grant_reg_5. Delay cells in front of five capture registers mend
+       evaluation gate. With the buffer trees alone, on commit 770f734
+       outside CI, it found -0.106 ns (typ) at grant_reg_5. Delay cells in front of five capture registers mend
        it (doc/block.rst, section 4.3).
      - The hold decks (plan:review:hold_race_shortest_path).
    * - 13
