@@ -156,10 +156,36 @@ def test_missing_report_fails(tmp_path, capsys):
     ("unannotated_nets         0", "unannotated_nets         none", "is not a count"),
     ("0.0785    0.0009    5.5293 ^ eval_b_18/A", "0.0785    0.0009    5.5293 ? eval_b_18/A",
      "data path row not understood"),
+    ("0.0260    0.0000    5.2922 ^ rx_addr_q_reg_2/CLK", "0.0260    0.0000    5.2922 ^ rx_addr_q_reg_2/CLK (",
+     "data path row not understood"),
+    ("0.2922    5.2922   clock network delay (propagated)", "0.2922    5.2922   clock network delay",
+     "data path row not understood"),
+    ("Path Type: max", "Path Type: maximum", "data path row not understood"),
 ])
 def test_garbled_line_fails(tmp_path, capsys, old, new, message):
     code, out, err = run(tmp_path, write(tmp_path, typ=report(replace={old: new})), capsys)
     assert code == 1 and message in err
+
+
+# A path from an input port with an ideal clock, as OpenSTA prints it
+PORT_ROWS = """\
+                       0.0000    0.0000   clock clk (rise edge)
+                       0.0000    0.0000   clock source latency
+                       0.0000    0.0000   clock network delay (ideal)
+                       1.0000    1.0000 ^ input external delay
+   0.0053    0.0224    0.0046    1.0046 ^ req_valid (in)
+             0.0224    0.0000    1.0046 ^ input2/A (sg13g2_buf_1)
+   0.0111    0.0536    0.0808    1.0854 ^ input2/X (sg13g2_buf_1)
+             0.0536    0.0003    1.0857 ^ req_q_reg_0/D (sg13g2_dfrbp_1)
+"""
+
+
+def test_leading_rows_of_a_port_path_are_read():
+    paths = timing._paths("sta.rpt", "setup", path(PORT_ROWS, 1.0857, 8.5).splitlines())
+    assert [row["pin"] for row in paths[0]["pins"]] == ["req_valid", "input2/A", "input2/X", "req_q_reg_0/D"]
+    garbled = path(PORT_ROWS.replace("^ input external delay", "^ input extern delay"), 1.0857, 8.5)
+    with pytest.raises(timing.TimingError, match="data path row not understood"):
+        timing._paths("sta.rpt", "setup", garbled.splitlines())
 
 
 @pytest.mark.parametrize("field", ["setup_slack_at_p_close", "hold_slack"])
