@@ -520,10 +520,13 @@ def _static_periods(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise PhaseError(f"{path}: static timing figures are missing, run block/timing.py first")
-    data = json.loads(path.read_text())
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise PhaseError(f"{path}: not JSON: {error}") from None
     try:
         return {corner: data["corners"][corner]["p_close"] for corner in CORNERS}
-    except KeyError as missing:
+    except (KeyError, TypeError) as missing:
         raise PhaseError(f"{path}: no static period for {missing}") from None
 
 

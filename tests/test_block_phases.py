@@ -736,3 +736,15 @@ def test_missing_pdk_root_fails_through_main(tmp_path, capsys, monkeypatch):
     assert phases.main(arguments) == 1
     assert "phases: FAIL: PDK_ROOT is not set" in capsys.readouterr().err
     assert not (tmp_path / "dynamic.json").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{corners", "not JSON"),
+    ('{"corners": {"typ_1p20V_25C": {"p_close": 3.0}}}', "no static period for 'slow_1p08V_125C'"),
+], ids=["garbled", "corner_missing"])
+def test_garbled_static_figures_fail_through_main(tmp_path, capsys, text, message):
+    arguments = write_folder(tmp_path, report_set())
+    write(tmp_path, "timing.json", text)
+    assert phases.main(arguments) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "dynamic.json").exists()
