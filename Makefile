@@ -18,7 +18,7 @@ SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
 .PHONY: all layout extract lib verilog views benches precharge precharge-checks netlist block equiv bench-block timing \
-        kit-block critical power test unit signoff hand-checks clean
+        kit-block critical power study test unit signoff hand-checks clean
 
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
@@ -149,11 +149,13 @@ $(NETLIST): block/generate.py tumol/liberty.py lib/tumol_typ_1p20V_25C.lib requi
 	$(PYTHON) block/generate.py --out $@
 
 # A fresh flow folder each time, so that no stale result is signed off.
+# The flow runs its steps in order and threads them by NUM_CORES; under a
+# parallel make its floorplan rules race, hence -j1.
 $(ROUTED) &: $(NETLIST) $(SETUP) $(VIEWS)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
-	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	$(MAKE) -j1 -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 \
 	    || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
 
@@ -224,7 +226,7 @@ $(KIT_ROUTED) &: $(KIT_SETUP)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(KIT_FLOW)
 	mkdir -p $(KIT_FLOW)
-	$(MAKE) -C $(KIT_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/kit/config.mk \
+	$(MAKE) -j1 -C $(KIT_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/kit/config.mk \
 	    NUM_CORES=$(FLOW_CORES) > $(KIT_FLOW)/flow.log 2>&1 \
 	    || { tail -40 $(KIT_FLOW)/flow.log; exit 1; }
 
@@ -309,6 +311,34 @@ $(BLOCK_BUILD)/compare.json: $(BLOCK_BUILD)/power.json $(BLOCK_BUILD)/timing.jso
 
 # Timing first, so that power and the comparison read the reports of the routed block
 power: timing $(BLOCK_BUILD)/compare.json
+
+# --------------------------------------------------------------------------
+# Sizing study of the evaluation network, outside CI
+# --------------------------------------------------------------------------
+
+# Every width is drawn and extracted in build/study/points/, and each stage
+# drives the loads of the routed block, so the block's timing comes first.
+# The plots need matplotlib, which the rest of the build does not, so the
+# study has an environment of its own.
+STUDY_VENV   := build/venv-study
+STUDY_PYTHON := $(STUDY_VENV)/bin/python
+
+$(STUDY_VENV)/ready: requirements.txt requirements-study.txt
+	@if [ -x $(STUDY_PYTHON) ] && cmp -s requirements-study.txt $(STUDY_VENV)/requirements-study.txt \
+	        && cmp -s requirements.txt $(STUDY_VENV)/requirements.txt; then \
+	    touch $@; \
+	else \
+	    echo "make: creating $(STUDY_VENV) from requirements-study.txt"; \
+	    rm -rf $(STUDY_VENV); \
+	    $(SYSTEM_PYTHON) -m venv $(STUDY_VENV) \
+	    && $(STUDY_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-study.txt \
+	    && cp requirements.txt requirements-study.txt $(STUDY_VENV)/ \
+	    && touch $@; \
+	fi
+
+study: extract timing | $(STUDY_VENV)/ready
+	$(STUDY_PYTHON) -m tumol.study --jobs $(JOBS) --json build/study/study.json
+	$(STUDY_PYTHON) -m tumol.study.report --json build/study/study.json --out doc/study.rst --plots doc/study
 
 # --------------------------------------------------------------------------
 # Tests

@@ -18,6 +18,11 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "ngspice: runs ngspice on the extracted netlists of make")
+    config.addinivalue_line("markers", "block: reads the routed block's reports of make timing")
+
+
 def make_environment():
     """Environment for a make of its own, free of the calling make's flags."""
     return {key: value for key, value in os.environ.items()

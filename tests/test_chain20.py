@@ -409,3 +409,51 @@ def test_static_mode_clocks_are_tied():
             assert clock == ("vdd_static" if words[-1] == "tumol_nor4a_1" else "0")
         if words[0].startswith("xdynamic"):
             assert words[5] == ("clk_a" if words[-1] == "tumol_nor4a_1" else "clk_b")
+
+
+# --------------------------------------------------------------------------
+# Precharge is the latest stage over the chain
+# --------------------------------------------------------------------------
+
+def _late_stage(stage, extra_ns):
+    """Delay one dynamic stage's precharge move by extra_ns."""
+    def change(columns):
+        name = f"v(dynamic_{stage})"
+        shift = int(round(extra_ns / STEP_NS))
+        values = columns[name]
+        begin = int(round(FALL_NS / STEP_NS))
+        columns[name] = values[:begin] + [values[begin]] * shift + values[begin:len(values) - shift]
+    return change
+
+
+@pytest.mark.parametrize("stage, extra", [(7, 1.2), (20, 0.5), (8, 0.3)])
+def test_precharge_is_the_latest_stage(tmp_path, monkeypatch, capsys, stage, extra):
+    run = Run()
+    code, printed, captured = post(write_run(tmp_path, run, _late_stage(stage, extra)), monkeypatch, capsys)
+    assert code == 0
+
+    # Each ramp passes its 10 % or 90 % point 0.04 ns after its 50 % point
+    moved = stage / chain20.STAGES * (run.precharge_ns - 0.04) + extra + 0.04
+    wanted = max(run.precharge_ns, moved)
+    assert printed["precharge_ns"] == pytest.approx(wanted, abs=0.011)
+    assert f"precharge: stage {stage if moved > run.precharge_ns else 20} is the last" in captured.out
+
+
+def test_latest_takes_the_greater_in_both_orders():
+    assert chain20.latest([(1, 2.0), (2, 1.0)]) == (1, 2.0)
+    assert chain20.latest([(1, 1.0), (2, 2.0)]) == (2, 2.0)
+    assert chain20.latest([(3, 1.0), (4, 1.0)]) == (3, 1.0)
+
+
+def test_latest_of_nothing_fails():
+    with pytest.raises(BenchError):
+        chain20.latest([])
+
+
+def test_a_stage_that_never_precharges_fails_the_post(tmp_path, monkeypatch, capsys):
+    def stuck(columns):
+        name = "v(dynamic_9)"
+        begin = int(round(FALL_NS / STEP_NS))
+        columns[name] = columns[name][:begin] + [columns[name][begin]] * (len(columns[name]) - begin)
+    code, printed, captured = post(write_run(tmp_path, change=stuck), monkeypatch, capsys)
+    assert code == 1 and printed == {}

@@ -72,8 +72,9 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(folder, deck):
+def run(folder, deck, timeout=None):
     """Run one deck in its own folder; every ngspice error fails the run."""
+    timeout = timeout or TIMEOUT_S
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -82,11 +83,11 @@ def run(folder, deck):
     try:
         with open(folder / "ngspice.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT_S)
+                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder}: ngspice ran past {TIMEOUT_S} s") from None
+        raise SpiceError(f"{folder}: ngspice ran past {timeout} s") from None
     text = (folder / "ngspice.log").read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()

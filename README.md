@@ -21,14 +21,42 @@ The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv mod
 
 ## 3. Use
 
-The two commands below set up the Python environment, build the library and test it.
+The two commands below set up the Python environment, build the library and the block, and test them.
 
     make
     make test
 
-`make` draws every cell into build/gds/CELL.gds and writes its LEF abstract, with the antenna areas of its pins, to build/lef/CELL.lef. It then extracts each layout, and those of the kit cells that the benches use, with `signoff extract`, characterises the extracted netlists in ngspice at the typical and slow corners into build/lib/, and writes the Verilog models to build/verilog/tumol.v. It characterises the precharge arcs of dynamic mode, in which Y returns to its precharge level once CLK or its last evaluating input releases it, at both corners into build/dynamic/tumol_precharge_CORNER.lib and build/dynamic/precharge_CORNER.json, which only the dynamic-mode timing reads. `make` then writes the block's DML netlist to block/build/wakeup_match.v and places and routes it with OpenROAD-flow-scripts in block/build/flow, where it also runs the antenna check and proves the routed netlist equal to the RTL in static mode. `make test` builds what `make` builds and then runs the unit tests, `make equiv` (the static-mode equivalence proof of the generated netlist), `make bench-block` (the RTL against the netlist in Icarus Verilog), `make timing` (the routed block at both corners in static mode and in both phases of dynamic mode), `make precharge-checks` (one precharge arc of each cell driven by sg13g2_buf_1 into sg13g2_inv_1 loads against its table) and `signoff run signoff/tumol.toml`, which holds the committed lef/, lib/ and verilog/ to those just built and runs the two proof benches of benches/ at both corners. It ends with `make hand-checks`, which compares each kind of bench figure with a hand sum or a second simulation and writes build/hand/report.txt. After a change to the layout or the characteriser, `make views` copies the built views into lef/, lib/ and verilog/ and writes doc/characterisation.rst for the commit. After a change to a bench, `make benches` writes its deck again, and after `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`. A single cell is drawn with `make layout CELLS=tumol_nand4a_1`, and `make lib JOBS=4` sets the number of ngspice processes (by default one for each core).
+Every target of the Makefile is listed below with what it builds or runs. Targets further down build what they need first.
 
-Every built file is a make target with its true sources as prerequisites, so make redoes only what a change affects. A cell is drawn again when its schematic or a generator source changes, and extracted again when its GDS or the sign-off configuration changes. The Liberty files follow the extracted netlists, the LEF and the characteriser's sources, and the Verilog follows the typical Liberty. The block's netlist follows its generator and the committed typical Liberty, and the flow runs again in a fresh folder when the netlist, the flow set-up, the committed LEF and Liberty or a built GDS changes. A second `make` has nothing to do, and `make test` after `make` only tests. On a fresh clone held to 2 cores, `make` took 3.8 minutes and `make test` after it 4.1 minutes (run of commit 3431313 on 2026-12-23, before the benches), and the whole of `.ci/run` with the benches took 13 minutes (run of commit 6b01269).
+| target | builds or runs |
+|---|---|
+| `make` | the targets layout, extract, lib, verilog, precharge and block |
+| `make test` | every target below except views, benches, study and clean, `make signoff` among them, and then the hand checks |
+| `make layout` | each cell's GDS in build/gds/ and its LEF abstract, with pin antenna areas, in build/lef/ |
+| `make extract` | extracted netlists of the cells and of the kit cells that the benches use, by `signoff extract`, in build/extracted/ |
+| `make lib` | Liberty of the static mode at typ_1p20V_25C and slow_1p08V_125C, characterised in ngspice, in build/lib/ |
+| `make verilog` | Verilog models in build/verilog/tumol.v |
+| `make precharge` | precharge arcs of dynamic mode at both corners in build/dynamic/, read only by the block's dynamic-mode timing |
+| `make precharge-checks` | one precharge arc of each cell, driven by sg13g2_buf_1 into sg13g2_inv_1 loads, against its table |
+| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes doc/characterisation.rst, for a commit |
+| `make benches` | the decks of the proof benches in benches/, for a commit |
+| `make netlist` | the block's DML netlist in block/build/wakeup_match.v |
+| `make block` | the block placed and routed by OpenROAD-flow-scripts in block/build/flow, its antenna check and the static-mode equivalence of the routed netlist |
+| `make equiv` | the static-mode equivalence proof of the generated netlist against the RTL in Yosys |
+| `make bench-block` | the RTL against the netlist in Icarus Verilog |
+| `make timing` | OpenSTA on the routed block at both corners, in static mode and in both phases of dynamic mode |
+| `make critical` | the ngspice decks of the block's critical paths, run by signoff as the bench critical |
+| `make kit-block` | the same RTL built from kit cells only, placed, routed and timed as the reference |
+| `make power` | block power per mode from the testbench's activity, and the comparison with the kit-only block |
+| `make unit` | the unit tests in tests/ |
+| `make signoff` | `signoff run signoff/tumol.toml` after the build and the decks |
+| `make hand-checks` | each kind of bench figure against a hand sum or a second simulation, in build/hand/report.txt |
+| `make study` | the sizing study of the evaluation network's width, outside CI, written to doc/study.rst |
+| `make clean` | removes build/ and block/build/ |
+
+`make layout CELLS=tumol_nand4a_1` draws one cell, and `JOBS=4` sets the number of ngspice processes of `make lib`, `make precharge` and `make study` (by default one for each core). After `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`.
+
+Every built file is a make target with its true sources as prerequisites, so make redoes only what a change affects. A cell is drawn again when its schematic or a generator source changes, and extracted again when its GDS or the sign-off configuration changes. The Liberty files follow the extracted netlists, the LEF and the characteriser's sources, and the Verilog follows the typical Liberty. The block's netlist follows its generator and the committed typical Liberty, and the flow runs again in a fresh folder when the netlist, the flow set-up, the committed LEF and Liberty or a built GDS changes. A second `make` has nothing to do. The CI budget of doc/ci_budget.rst gives the measured time of each step.
 
 ## 4. Layout
 
