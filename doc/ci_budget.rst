@@ -48,6 +48,14 @@ check runs as the bench ``critical`` at both corners, and a thirteenth planted
 fault, which times the block again and runs that bench once more. The spec
 check ended 335 s into the sign-off run and the faults check 463 s in.
 
+The run of ``.ci/run`` on a fresh clone of commit 7fd6bf3 on 2026-12-23 was
+held to two cores while ``make study`` ran on the other six. It took 2,978 s
+for ``make test`` and 49.6 minutes in all. It adds the sizing study's unit
+tests (1,161 tests took 558 s, of which one ngspice run of the NOR4/NAND4
+chain took about 230 s) and two planted faults. The spec check ended 728 s
+into the sign-off run and the faults check 874 s in, about twice the times of
+the run of commit 0a82864, which had the machine to itself.
+
 The run of commit 0edead3 earlier on the same day, with a delay cell at the
 root of the DML clock trees in place of the hold delays, took 851 s in all.
 

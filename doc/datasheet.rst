@@ -481,3 +481,48 @@ from stage to stage and takes longer than evaluation, so precharge sets the
 dynamic period, and 0.92 of the cycle's energy is drawn while it ripples.
 
 .. include:: benches.rst
+
+9. Sizing study
+===============
+
+The precharge device and the stacked network of every cell are kept at the
+kit's least device, W = 0.15 um. The width of the evaluation network (NMOS in
+Type A, PMOS in Type B) is the library's choice, and ``make study`` sweeps it
+in seven equal steps from 0.15 um to the kit's _1 widths of 0.74 um (NMOS)
+and 1.12 um (PMOS). Every point is drawn by the generator and extracted by
+``signoff extract`` at both corners, and each cell's figures depend on its own
+width only, so the study takes the two networks apart and judges every pair
+of an NMOS width and a PMOS width.
+
+The _1 width and the load limit are chosen by one objective: the larger, over
+typ_1p20V_25C and slow_1p08V_125C, of the routed block's dynamic period at
+50 % duty over today's period, with every DML instance at the _2 drive (the
+kit's widths) where its routed load exceeds the limit and at the _1 width
+otherwise. The period is estimated from the block's dynamic-mode timing. Each
+evaluate path and each precharge chain moves by the change of its DML stages'
+delays, taken from one stage of each cell simulated into loads that span those
+of the block. A pair stands only if at least 5 of the 8 cells use less static
+energy than their kit cell at both corners (the specification's
+static_energy_wins) and no evaluating state of any cell holds Y from 35 % to
+65 % of VDD at either corner with CLK precharging. At the kit's widths the
+estimate gives back the timed period exactly, and the chains are reported
+beside the choice without weight.
+
+The study picks an evaluation NMOS of 0.35 um for the _1 drive of the Type A
+cells, with the _2 drive above a routed load of 3.853 fF (12 of the 22 DML
+instances of the block). No PMOS width below 1.12 um stands, because at every
+narrower width some evaluating state of a Type B cell holds Y inside the band,
+so the Type B cells keep one drive. Only the pairs with 0.35 um and 0.54 um
+NMOS and 1.12 um PMOS stand. With the chosen pair the estimated period is
+2.007 ns at typ_1p20V_25C and 3.112 ns at slow_1p08V_125C, against 2.015 and
+3.126 ns today (objective 0.9957), and 6 of the 8 cells (typ) and 7 (slow) use
+less static energy than their kit cell. The block gains little because its
+high half, set by evaluation, is the longer one and a narrower network slows
+evaluation into the wires, kit cells and registers. With every instance at
+_1, every pair is slower than today's block (objective 1.017 to 2.080). The
+chains, which load only their own cells, favour narrow networks: the NOR4/NAND4
+chain at 0.15 um takes 3.36 ns static delay and 0.22 ns precharge at typ
+against 5.61 and 1.24 ns at the kit widths, but evaluates in 1.60 ns against
+0.81 ns.
+
+.. include:: study.rst

@@ -31,10 +31,11 @@ own, is in the datasheet, section 7.3. The work still open is held in
 issue-sized steps. The post-route critical-path decks of the block run in
 ``signoff run`` as the bench ``critical``, and the same RTL built from kit
 cells only stands beside the block (datasheet, sections 7.4 and 7.5). The fast
-corner, Monte Carlo hold analysis, the footed variants, the AOI21 and OAI21
-chains of ``make study`` and the cells AOI22, OAI22, NAND8 and NOR6 are later
-steps of the plan. The specification row static_energy_wins is met at the
-slow corner only and stands on the pending list.
+corner, Monte Carlo hold analysis, the footed variants, the second drive
+and the cells AOI22, OAI22, NAND8 and NOR6 are later steps of the plan. The
+specification row static_energy_wins is met at the slow corner only and
+stands on the pending list. ``make study`` has chosen the evaluation width of
+the _1 drive that the next step applies (datasheet, section 9).
 
 2. Findings of the design review
 ================================
@@ -187,7 +188,7 @@ will cover it. Pending rows are those of the sign-off pending list.
 3. Later findings
 =================
 
-Findings 10 to 15 of TUMOL Design Review, section 3, came from measurement
+Findings 10 to 20 of TUMOL Design Review, section 3, came from measurement
 after the order-1 cells were characterised. They are listed below in the same
 form.
 
@@ -283,6 +284,65 @@ form.
        than from its slew.
      - Nothing. The bench ``critical`` measures precharge to the same
        level.
+   * - 16
+     - The evaluation network at the kit's _1 widths loads every
+       minimum-width stack with wide gates, which slows the static edge and
+       lengthens the precharge ripple.
+     - high
+     - Sections 1.3 and 5.4
+     - ``make study`` draws and extracts every cell at seven widths of its
+       evaluation network and runs the bench versus_kit, the contention
+       levels, three 20-stage chains and one stage into the block's loads at
+       both corners (datasheet, section 9). In the run of ``make study`` at
+       commit 7fd6bf3 the NOR4/NAND4 chain at typ went from 5.61 to 3.36 ns
+       static delay and from 1.24 to 0.22 ns precharge between the kit
+       widths and 0.15 um, and its evaluation from 0.81 to 1.60 ns.
+     - The chosen widths are applied to the library and the block in the
+       next issue (plan:cells:drive_2, tumol:spec:static_energy_wins).
+   * - 17
+     - Narrowing every evaluation device slows the block, though it speeds
+       the chain.
+     - high
+     - Sections 1.3, 5.4 and 6.2
+     - The study estimates the routed block's dynamic period at both
+       corners for every pair of widths and load limit, and takes the worst
+       corner's ratio to today's period as its one objective. In the run of
+       ``make study`` at commit 7fd6bf3 every pair with all instances at _1
+       was slower than today's block (objective 1.017 to 2.080), and the
+       chosen pair gave 0.9957.
+     - Two drives in the library and the generator's choice of drive by
+       load, in the next issue. The estimate is checked against a re-timed
+       block only once that block exists.
+   * - 18
+     - A later precharge edge on the DML clocks cannot take the hold
+       delays' place, because the evaluation gates share those clock nets.
+     - high
+     - Section 6.4
+     - ``make timing`` checks hold at every capture register and the
+       gates' closing margin at both corners (datasheet, section 7.3).
+     - Nothing.
+   * - 19
+     - Once the precharge device wins, the precharge tables give optimistic
+       hold and undefined slews.
+     - high
+     - Sections 5.4 and 6.4
+     - The study rejects every width at which an evaluating state of any
+       cell holds Y from 35 % to 65 % of VDD at either corner. In the run of
+       ``make study`` at commit 7fd6bf3 every PMOS width below 1.12 um was rejected this way, so the Type B
+       cells keep one drive.
+     - The precharge arcs carry one set of tables, which setup and hold
+       both read. Separate minimum tables for hold are not characterised
+       yet (plan:views:precharge_min_tables).
+   * - 20
+     - precharge_ns read only the chain's last stage, while inner stages can
+       finish later.
+     - low
+     - Sections 5.2 and 5.4
+     - ``chain20`` and the study's chains report the latest stage over the
+       chain, and the bench prints which stage it is. In the run of ``make study`` at
+       commit 7fd6bf3 stage 19 was the latest of the NOR4/NAND4 chain at the kit widths (1.243 ns
+       against 1.212 ns for stage 20 at typ).
+     - Nothing.
 
 4. Cases of the second review
 =============================

@@ -282,6 +282,7 @@ def plot_objective(record, path):
         point = points.parse(name)
         by_pmos.setdefault(point.pmos, []).append((point.nmos, row))
     figure, axis = pyplot.subplots(figsize=(7, 4.5))
+    marked = False
     for index, (pmos, rows) in enumerate(sorted(by_pmos.items())):
         rows.sort()
         axis.plot([nmos / 1000 for nmos, _ in rows], [row["objective"] for _, row in rows], "-", marker="o",
@@ -289,7 +290,9 @@ def plot_objective(record, path):
                   label=f"PMOS {pmos / 1000:.2f} um")
         standing = [(nmos, row) for nmos, row in rows if row["feasible"]]
         axis.plot([nmos / 1000 for nmos, _ in standing], [row["objective"] for _, row in standing], "o",
-                  markersize=8, markerfacecolor="none", color="black")
+                  markersize=8, markerfacecolor="none", color="black",
+                  label="pair that stands" if standing and not marked else None)
+        marked = marked or bool(standing)
     axis.axhline(1.0, color="black", linewidth=0.8)
     axis.set_xlabel("Type A evaluation width, NMOS (um)")
     axis.set_ylabel("estimated period over today's, worse corner")
