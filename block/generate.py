@@ -14,6 +14,8 @@ if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
 from tumol import liberty  # noqa: E402
+from tumol.cells import CELLS  # noqa: E402
+from tumol.characterise import logic  # noqa: E402
 
 GENERATOR = "block/generate.py"
 TOP = "wakeup_match"
@@ -34,7 +36,15 @@ CLOCK = {"A": "dml_clk_a", "B": "dml_clk_b"}
 # Evaluation gates: the kit cell and the data pin beside the DML clock
 EVALUATION = {"A": ("sg13g2_and2_1", "A", "B", "X"), "B": ("sg13g2_or2_1", "A", "B", "X")}
 
-OUTPUTS = {"Y", "X", "Q", "Q_N"}
+OUTPUTS = {"Y", "X", "Q", "Q_N", "L_HI", "L_LO"}
+
+# Kit tie cells by level. A DML cell that serves as a narrower gate holds each
+# spare input at its non-controlling level from a tie cell of its own. On a
+# used input's net both inputs would switch together and charge the shared
+# stack node, slower than the one-input arc of the tables.
+TIE = {1: ("sg13g2_tiehi", "L_HI"), 0: ("sg13g2_tielo", "L_LO")}
+HIGH = 1
+LOW  = 0
 
 # DML clock trees: buffer cell per level from the root, pins per buffer.
 # Both clocks get the same levels, so that they switch together.
@@ -133,6 +143,13 @@ class Builder:
     def dml(self, cell, output, **pins):
         kind = cell[-3].upper()
         pins = dict(pins, CLK=CLOCK[kind], Y=output)
+
+        # Spare inputs, given as HIGH or LOW
+        for pin, net in pins.items():
+            if isinstance(net, int):
+                tie, port = TIE[net]
+                pins[pin] = f"{output}_{pin.lower()}_{'high' if net else 'low'}"
+                self.netlist.add(tie, f"tie_{output}_{pin.lower()}", **{port: pins[pin]})
         self.netlist.add(cell, self.name(cell.replace("tumol_", "u_")), **pins)
         return output
 
@@ -191,28 +208,24 @@ def build():
     source_n = [None] + [f"req_qn[{index}]" for index in range(REQUESTS)]
     none_1 = make.dml("tumol_oai21b_1", "none_1", A1=trees["own"], A2=trees["broadcast"],
                       B1=make.gate("rx_valid_q", "B"))
-    any_2 = make.dml("tumol_oai21a_1", "any_2", A1=none_1, A2=none_1, B1=make.gate(source_n[1], "A"))
-    none_3 = make.dml("tumol_aoi21b_1", "none_3", A1=make.gate(source[2], "B"), A2=make.gate(source[2], "B"),
-                      B1=any_2)
-    any_4 = make.dml("tumol_oai21a_1", "any_4", A1=none_3, A2=none_3, B1=make.gate(source_n[3], "A"))
+    any_2 = make.dml("tumol_oai21a_1", "any_2", A1=none_1, A2=LOW, B1=make.gate(source_n[1], "A"))
+    none_3 = make.dml("tumol_aoi21b_1", "none_3", A1=make.gate(source[2], "B"), A2=HIGH, B1=any_2)
+    any_4 = make.dml("tumol_oai21a_1", "any_4", A1=none_3, A2=LOW, B1=make.gate(source_n[3], "A"))
 
     # Sources 4 to 6 among themselves: none_45 is A, any_456 is B
-    none_45 = make.dml("tumol_aoi21a_1", "none_45", A1=make.gate(source[4], "A"), A2=make.gate(source[4], "A"),
+    none_45 = make.dml("tumol_aoi21a_1", "none_45", A1=make.gate(source[4], "A"), A2=HIGH,
                        B1=make.gate(source[5], "A"))
-    any_456 = make.dml("tumol_oai21b_1", "any_456", A1=none_45, A2=none_45, B1=make.gate(source_n[6], "B"))
+    any_456 = make.dml("tumol_oai21b_1", "any_456", A1=none_45, A2=LOW, B1=make.gate(source_n[6], "B"))
 
     # Grants
     grant = [None] * (REQUESTS + 1)
     grant[0] = make.kit("sg13g2_inv_1", "grant_d_0", A=none_1, Y="grant_d_0")
     grant[1] = make.kit("sg13g2_and2_1", "grant_d_1", A=source[1], B=none_1, X="grant_d_1")
-    grant[2] = make.dml("tumol_aoi21b_1", "grant_d_2", A1=make.gate(source_n[2], "B"),
-                        A2=make.gate(source_n[2], "B"), B1=any_2)
+    grant[2] = make.dml("tumol_aoi21b_1", "grant_d_2", A1=make.gate(source_n[2], "B"), A2=HIGH, B1=any_2)
     grant[3] = make.kit("sg13g2_and2_1", "grant_d_3", A=source[3], B=none_3, X="grant_d_3")
-    grant[4] = make.dml("tumol_aoi21b_1", "grant_d_4", A1=make.gate(source_n[4], "B"),
-                        A2=make.gate(source_n[4], "B"), B1=any_4)
+    grant[4] = make.dml("tumol_aoi21b_1", "grant_d_4", A1=make.gate(source_n[4], "B"), A2=HIGH, B1=any_4)
     lone_5 = make.kit("sg13g2_nand2b_1", "lone_5_n", A_N=source[4], B=source[5], Y="lone_5_n")
-    grant[5] = make.dml("tumol_aoi21b_1", "grant_d_5", A1=make.gate(lone_5, "B"), A2=make.gate(lone_5, "B"),
-                        B1=any_4)
+    grant[5] = make.dml("tumol_aoi21b_1", "grant_d_5", A1=make.gate(lone_5, "B"), A2=HIGH, B1=any_4)
     above_6 = make.kit("sg13g2_nor2_1", "above_6_n", A=any_4, B=source_n[6], Y="above_6_n")
     grant[6] = make.kit("sg13g2_and2_1", "grant_d_6", A=none_45, B=above_6, X="grant_d_6")
     grant[7] = make.kit("sg13g2_nor3_1", "grant_d_7", A=any_4, B=any_456, C=source_n[7], Y="grant_d_7")
@@ -221,8 +234,8 @@ def build():
     quiet_low = make.dml("tumol_nor4b_1", "quiet_1_4",
                          **dict(zip("ABCD", [make.gate(source[index], "B") for index in (1, 2, 3, 4)])))
     quiet_high = make.dml("tumol_nor4b_1", "quiet_5_7",
-                          **dict(zip("ABCD", [make.gate(source[index], "B") for index in (5, 6, 7, 7)])))
-    wake = make.dml("tumol_nand4a_1", "wake_d", A=none_1, B=quiet_low, C=quiet_high, D=quiet_high)
+                          **dict(zip("ABCD", [make.gate(source[index], "B") for index in (5, 6, 7)] + [LOW])))
+    wake = make.dml("tumol_nand4a_1", "wake_d", A=none_1, B=quiet_low, C=quiet_high, D=HIGH)
 
     # Capture registers
     for index in range(REQUESTS + 1):
@@ -278,7 +291,7 @@ def unload(netlist):
 # --------------------------------------------------------------------------
 
 def library_pins(paths):
-    """Pins of every cell in the Liberty files, by cell name."""
+    """Pins of every cell in the Liberty files with their functions, by cell name."""
     cells = {}
     for path in paths:
         path = pathlib.Path(path)
@@ -291,7 +304,7 @@ def library_pins(paths):
         if not found:
             raise NetlistError(f"Liberty file {path} holds no cell")
         for name, cell in found.items():
-            cells[name] = {pin.name for pin in cell.find("pin")}
+            cells[name] = {pin.name: pin.attributes.get("function") for pin in cell.find("pin")}
     return cells
 
 
@@ -302,7 +315,7 @@ def check(netlist, pins):
         if instance.cell not in pins:
             errors.append(f"{instance.name}: cell {instance.cell} is not in the library")
             continue
-        unknown = set(instance.pins) - pins[instance.cell]
+        unknown = set(instance.pins) - set(pins[instance.cell])
         if unknown:
             errors.append(f"{instance.name}: {instance.cell} has no pin {' '.join(sorted(unknown))}")
     try:
@@ -317,19 +330,82 @@ def check(netlist, pins):
         clock, _ = behind_buffers(instance.pins.get("CLK"), drivers)
         if clock != CLOCK[kind]:
             errors.append(f"{instance.name}: Type {kind} CLK is on {clock}, not {CLOCK[kind]}")
+        sources = {}
+        constants = {}
         for pin, net in instance.pins.items():
             if pin in ("CLK", "Y"):
                 continue
             source, driver = behind_buffers(net, drivers)
+            if source in sources:
+                errors.append(f"{instance.name}: inputs {sources[source]} and {pin} share net {source}")
+            sources.setdefault(source, pin)
             if driver is None:
                 errors.append(f"{instance.name}.{pin}: Type {kind} input {source} has no driver in the block")
             elif driver.dml == kind:
                 errors.append(f"{instance.name}.{pin}: Type {kind} input fed by Type {kind} output "
                               f"of {driver.name}")
-            elif driver.dml is None and not evaluates(driver, kind, drivers):
-                errors.append(f"{instance.name}.{pin}: Type {kind} input {source} is fed by {driver.cell} "
-                              f"{driver.name}, not by a Type {kind} evaluation gate")
+            elif driver.dml is None:
+                level = constant(drivers[source], pins)
+                if level is not None:
+                    constants[pin] = (level, driver)
+                elif not evaluates(driver, kind, drivers):
+                    errors.append(f"{instance.name}.{pin}: Type {kind} input {source} is fed by {driver.cell} "
+                                  f"{driver.name}, not by a Type {kind} evaluation gate")
+        if constants:
+            errors += tie_errors(instance, constants)
     return errors
+
+
+def constant(driver, pins):
+    """1 or 0 for an output pin whose Liberty function is a constant, such as a tie cell's; else None."""
+    instance, pin = driver
+    function = (pins.get(instance.cell, {}).get(pin) or "").strip()
+    return {"1": 1, "0": 0}.get(function)
+
+
+def idle_inputs(cell, fixed):
+    """Inputs of a DML cell that no longer move Y once the pins of `fixed` hold their levels."""
+    free = [pin for pin in cell.inputs if pin not in fixed]
+    idle = []
+    for pin in free:
+        others = [name for name in free if name != pin]
+        if not any(logic.evaluate(cell.function, dict(state, **fixed, **{pin: 0}))
+                   != logic.evaluate(cell.function, dict(state, **fixed, **{pin: 1}))
+                   for state in logic.states(others)):
+            idle.append(pin)
+    return idle
+
+
+def tie_errors(instance, constants):
+    """Reasons why the tied inputs of a DML instance break its function; empty if none.
+
+    A tie is legal at its input's non-controlling level only: at the other
+    level it leaves another input without effect, for example A2 of an AOI21
+    tied low or an input of a NAND4 tied low.
+    """
+    cell = CELLS.get(instance.cell)
+    if cell is None:
+        return [f"{instance.name}: {instance.cell} is no cell of the TUMOL library"]
+    unknown = sorted(set(constants) - set(cell.inputs))
+    if unknown:
+        return [f"{instance.name}: {instance.cell} has no data input {' '.join(unknown)}"]
+
+    # Each tie alone, then all together
+    errors = []
+    for pin, (level, driver) in constants.items():
+        idle = idle_inputs(cell, {pin: level})
+        if idle:
+            errors.append(f"{instance.name}.{pin}: tied to {level} by {driver.cell} {driver.name}, the controlling "
+                          f"level, so {' '.join(idle)} no longer move{'s' if len(idle) == 1 else ''} Y")
+    if errors:
+        return errors
+    fixed = {pin: level for pin, (level, _) in constants.items()}
+    if len(fixed) == len(cell.inputs):
+        return [f"{instance.name}: every input is tied, so Y is constant"]
+    idle = idle_inputs(cell, fixed)
+    if idle:
+        return [f"{instance.name}: the ties on {' '.join(sorted(fixed))} leave {' '.join(idle)} without effect"]
+    return []
 
 
 def behind_buffers(net, drivers):

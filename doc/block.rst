@@ -128,20 +128,63 @@ and their roles are listed below.
      - 1
      - wake
 
-Every AOI21 and OAI21 except the no-match cell has two of its inputs on one
-net, and so serves as a two-input NOR or NAND with the precharge device of its
-type. Grants 0, 1, 3, 6 and 7 are formed by kit gates behind the DML cells,
-which feed only capture registers.
+Every AOI21 and OAI21 except the no-match cell serves as a two-input NOR or
+NAND with the precharge device of its type, and the NOR4 of sources 5 to 7 and
+the wake NAND4 serve as three-input gates. No two inputs of a DML instance
+share a net, because both would switch together and the shared stack node
+would charge too, so the edge would be slower than the one-input arc of the
+tables. Each spare input is held at its non-controlling level by a kit tie
+cell of its own, as listed below. Grants 0, 1, 3, 6 and 7 are formed by kit
+gates behind the DML cells, which feed only capture registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 10 20
+
+   * - Output
+     - Cell
+     - Pin
+     - Tie cell
+   * - any_2, any_4
+     - tumol_oai21a_1
+     - A2
+     - sg13g2_tielo
+   * - any_456
+     - tumol_oai21b_1
+     - A2
+     - sg13g2_tielo
+   * - none_45
+     - tumol_aoi21a_1
+     - A2
+     - sg13g2_tiehi
+   * - none_3, grant_d_2, grant_d_4, grant_d_5
+     - tumol_aoi21b_1
+     - A2
+     - sg13g2_tiehi
+   * - quiet_5_7
+     - tumol_nor4b_1
+     - D
+     - sg13g2_tielo
+   * - wake_d
+     - tumol_nand4a_1
+     - D
+     - sg13g2_tiehi
 
 block/generate.py refuses a netlist in which a DML input is fed by a DML cell
 of its own type, by a register or kit gate without the evaluation gate of its
-type, or in which a cell or pin is missing from the Liberty files. The
-equivalence of the netlist with the RTL in static mode (fast = 0) is proved by
-block/equiv.tcl with Yosys's temporal induction from reset, for the generated
-netlist and again for the routed one. The testbench block/tb/tb_wakeup_match.v
-runs the RTL and the generated netlist side by side in static mode on
-fixed-seed vectors, among them a mismatch-then-match pair, broadcast and every
-priority level, and fails on the first difference.
+type, or in which a cell or pin is missing from the Liberty files. It also
+refuses two inputs of a DML instance on one net, also where buffers lie
+between, and a tie cell at an input's controlling level, that is a level at
+which another input of the cell no longer moves Y (A2 of an AOI21 tied low, or
+an input of a NAND4 tied low). The levels follow from the cell's function, and
+the tie level from the Liberty function of the driving pin, so the tie cells
+that the flow's tie repair puts in place under new names are checked alike.
+The equivalence of the netlist with the RTL in static mode (fast = 0) is
+proved by block/equiv.tcl with Yosys's temporal induction from reset, for the
+generated netlist and again for the routed one. The testbench
+block/tb/tb_wakeup_match.v runs the RTL and the generated netlist side by side
+in static mode on fixed-seed vectors, among them a mismatch-then-match pair,
+broadcast and every priority level, and fails on the first difference.
 
 The DML clocks are derived from clk and fast as listed below.
 
@@ -353,7 +396,8 @@ Its completion time is the latest, over its CLK pin and its data pins, of the
 pin's arrival plus the arc's completion time at the pin's slew and the
 output's load, taken from the precharge arcs (section 4.4). OpenSTA itself
 propagates the 50 % arrivals, taking the later of each cell's CLK and input
-arrivals. Paths are ranked by these needs, not by static delay. ``make
+arrivals. A data pin held by a tie cell has no arrival and is left out of the
+phase timing. Paths are ranked by these needs, not by static delay. ``make
 timing`` prints the five worst evaluate paths, precharge nodes and launched
 data pins of each corner, the five worst hold paths, the latency and slew of
 each DML clock and of the register clock, and the skew between the two DML

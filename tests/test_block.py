@@ -12,6 +12,7 @@ import sys
 import pytest
 
 from tumol import cells as library
+from tumol.characterise import logic
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "block"))
@@ -36,15 +37,26 @@ def pins():
 
 
 def small(kind_first="B", kind_second="A"):
-    """Two DML cells in a row, each input behind its own evaluation gate."""
+    """Four NAND4 cells into one NOR4, each input on a net of its own.
+
+    Each NAND4 takes the four registers through their evaluation gates, in
+    turn from a register of its own.
+    """
     netlist = generate.Netlist("small")
     make = generate.Builder(netlist)
-    netlist.add("sg13g2_dfrbp_1", "reg", CLK="clk_n", D="d", RESET_B="rst_n", Q="q")
+    for bit in range(4):
+        netlist.add("sg13g2_dfrbp_1", f"reg_{bit}", CLK="clk_n", D=f"d_{bit}", RESET_B="rst_n", Q=f"q_{bit}")
     first = f"tumol_nand4{kind_first.lower()}_1"
     second = f"tumol_nor4{kind_second.lower()}_1"
-    middle = make.dml(first, "middle", **{pin: make.gate("q", kind_first) for pin in "ABCD"})
-    make.dml(second, "out", A=middle, B=middle, C=middle, D=middle)
+    middles = [make.dml(first, f"middle_{index}",
+                        **{pin: make.gate(f"q_{(index + offset) % 4}", kind_first) for offset, pin in enumerate("ABCD")})
+               for index in range(4)]
+    make.dml(second, "out", **dict(zip("ABCD", middles)))
     return netlist
+
+
+def named(netlist, name):
+    return next(instance for instance in netlist.instances if instance.name == name)
 
 
 # --------------------------------------------------------------------------
@@ -98,7 +110,7 @@ def test_type_b_fed_by_type_b_is_refused(pins):
 
 def test_register_straight_into_dml_is_refused(pins):
     netlist = small()
-    netlist.instances[2].pins["A"] = "q"
+    named(netlist, "u_nand4b_1_0").pins["A"] = "q_0"
     errors = generate.check(netlist, pins)
     assert len(errors) == 1 and "not by a Type B evaluation gate" in errors[0]
 
@@ -106,43 +118,246 @@ def test_register_straight_into_dml_is_refused(pins):
 def test_evaluation_gate_of_the_other_type_is_refused(pins):
     netlist = small()
     make = generate.Builder(netlist)
-    netlist.instances[2].pins["A"] = make.gate("q", "A")
+    named(netlist, "u_nand4b_1_0").pins["A"] = make.gate("q_0", "A")
     errors = generate.check(netlist, pins)
     assert len(errors) == 1 and "not by a Type B evaluation gate" in errors[0]
 
 
 def test_evaluation_gate_on_the_wrong_clock_is_refused(pins):
     netlist = small()
-    netlist.instances[1].pins["B"] = generate.CLOCK["A"]
+    named(netlist, "eval_b_0").pins["B"] = generate.CLOCK["A"]
     errors = generate.check(netlist, pins)
     assert len(errors) == 4 and all("evaluation gate" in error for error in errors)
 
 
 def test_dml_clock_of_the_other_type_is_refused(pins):
     netlist = small()
-    netlist.instances[-1].pins["CLK"] = generate.CLOCK["B"]
+    named(netlist, "u_nor4a_1_0").pins["CLK"] = generate.CLOCK["B"]
     errors = generate.check(netlist, pins)
     assert errors == [f"u_nor4a_1_0: Type A CLK is on {generate.CLOCK['B']}, not {generate.CLOCK['A']}"]
 
 
 def test_undriven_dml_input_is_refused(pins):
     netlist = small()
-    netlist.instances[-1].pins["D"] = "floating"
+    named(netlist, "u_nor4a_1_0").pins["D"] = "floating"
     errors = generate.check(netlist, pins)
     assert errors == ["u_nor4a_1_0.D: Type A input floating has no driver in the block"]
 
 
 def test_two_drivers_are_refused(pins):
     netlist = small()
-    netlist.add("sg13g2_inv_1", "extra", A="q", Y="middle")
+    netlist.add("sg13g2_inv_1", "extra", A="q_0", Y="middle_0")
     errors = generate.check(netlist, pins)
-    assert any("net middle has two drivers" in error for error in errors)
+    assert any("net middle_0 has two drivers" in error for error in errors)
 
 
 def test_repeated_instance_name_is_refused():
     netlist = small()
     with pytest.raises(generate.NetlistError, match="added twice"):
-        netlist.add("sg13g2_inv_1", "reg", A="q", Y="x")
+        netlist.add("sg13g2_inv_1", "reg_0", A="q_0", Y="x")
+
+
+# --------------------------------------------------------------------------
+# Spare inputs
+# --------------------------------------------------------------------------
+
+SPARE = {("any_2", "A2"): 0, ("none_3", "A2"): 1, ("any_4", "A2"): 0, ("none_45", "A2"): 1,
+         ("any_456", "A2"): 0, ("grant_d_2", "A2"): 1, ("grant_d_4", "A2"): 1, ("grant_d_5", "A2"): 1,
+         ("quiet_5_7", "D"): 0, ("wake_d", "D"): 1}
+
+# Level of each input that fixes the cell's output or takes another input's effect away
+CONTROLLING = {"aoi21": {"A1": 0, "A2": 0, "B1": 1}, "oai21": {"A1": 1, "A2": 1, "B1": 0},
+               "nand4": dict.fromkeys("ABCD", 0), "nor4": dict.fromkeys("ABCD", 1)}
+
+
+def dml_of(netlist, output):
+    return next(instance for instance in netlist.instances if instance.dml and instance.pins["Y"] == output)
+
+
+def tie_of(netlist, net):
+    return next(instance for instance in netlist.instances if net in instance.pins.values()
+                and instance.cell.startswith("sg13g2_tie"))
+
+
+def retie(netlist, output, pin, level):
+    """Swaps the tie cell behind a spare input for the kit tie cell of the given level."""
+    net, _ = generate.behind_buffers(dml_of(netlist, output).pins[pin], netlist.drivers())
+    tie = tie_of(netlist, net)
+    tie.cell, port = generate.TIE[level]
+    tie.pins = {port: net}
+    return tie
+
+
+def test_no_dml_instance_has_two_inputs_on_one_net():
+    for instance in generate.build().instances:
+        if instance.dml:
+            nets = [net for pin, net in instance.pins.items() if pin not in ("CLK", "Y")]
+            assert len(set(nets)) == len(nets), instance.name
+
+
+def test_spare_inputs_are_held_by_a_tie_cell_each():
+    netlist = generate.build()
+    ties = [instance for instance in netlist.instances if instance.cell.startswith("sg13g2_tie")]
+    assert len(ties) == len(SPARE)
+    for (output, pin), level in SPARE.items():
+        net = dml_of(netlist, output).pins[pin]
+        tie = tie_of(netlist, net)
+        assert (tie.cell, tie.pins) == (generate.TIE[level][0], {generate.TIE[level][1]: net})
+        assert len(driven(netlist, net)) == 1
+
+
+def test_tie_cell_form_passes(pins):
+    errors = generate.check(generate.build(), pins)
+    assert errors == []
+
+
+def test_none_3_with_a1_and_a2_on_one_net_is_refused(pins):
+    netlist = generate.build()
+    none_3 = dml_of(netlist, "none_3")
+    none_3.pins["A2"] = none_3.pins["A1"]
+    assert generate.check(netlist, pins) == [f"{none_3.name}: inputs A1 and A2 share net {none_3.pins['A1']}"]
+
+
+def test_nor4_with_two_inputs_on_one_net_is_refused(pins):
+    netlist = generate.build()
+    quiet = dml_of(netlist, "quiet_5_7")
+    quiet.pins["D"] = quiet.pins["C"]
+    assert generate.check(netlist, pins) == [f"{quiet.name}: inputs C and D share net {quiet.pins['C']}"]
+
+
+def test_two_inputs_behind_buffers_of_one_net_are_refused(pins):
+    netlist = generate.build()
+    any_2 = dml_of(netlist, "any_2")
+    netlist.add("sg13g2_buf_1", "split_1", A="none_1", X="none_1_first")
+    netlist.add("sg13g2_buf_1", "split_2", A="none_1", X="none_1_second")
+    any_2.pins.update(A1="none_1_first", A2="none_1_second")
+    assert generate.check(netlist, pins) == [f"{any_2.name}: inputs A1 and A2 share net none_1"]
+
+
+def test_two_inputs_on_one_tie_net_are_refused(pins):
+    netlist = generate.build()
+    quiet = dml_of(netlist, "quiet_5_7")
+    quiet.pins["C"] = quiet.pins["D"]
+    assert generate.check(netlist, pins) == [f"{quiet.name}: inputs C and D share net {quiet.pins['D']}"]
+
+
+def test_check_command_refuses_the_none_3_form(tmp_path, capsys):
+    netlist = generate.build()
+    none_3 = dml_of(netlist, "none_3")
+    none_3.pins["A2"] = none_3.pins["A1"]
+    path = tmp_path / "routed.v"
+    path.write_text(generate.verilog(netlist))
+    assert generate.main(["--liberty", str(kit_lib()), str(TUMOL_LIB), "--check", str(path)]) == 1
+    assert f"{none_3.name}: inputs A1 and A2 share net req_q_1_eb" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, pin, level, idle", [
+    ("none_3", "A2", 0, "A1"),          # AOI21 A2 tied low
+    ("any_2", "A2", 1, "A1"),           # OAI21 A2 tied high
+    ("wake_d", "D", 0, "A B C"),        # NAND4 input tied low
+    ("quiet_5_7", "D", 1, "A B C"),     # NOR4 input tied high
+])
+def test_tie_on_the_controlling_level_is_refused(pins, output, pin, level, idle):
+    netlist = generate.build()
+    tie = retie(netlist, output, pin, level)
+    name = dml_of(netlist, output).name
+    moves = "moves" if " " not in idle else "move"
+    assert generate.check(netlist, pins) == [
+        f"{name}.{pin}: tied to {level} by {tie.cell} {tie.name}, the controlling level, so {idle} no longer {moves} Y"]
+
+
+def test_tie_behind_a_buffer_is_still_a_tie(pins):
+    netlist = generate.build()
+    none_3 = dml_of(netlist, "none_3")
+    netlist.add("sg13g2_buf_1", "tie_buffer", A=none_3.pins["A2"], X="tie_buffered")
+    none_3.pins["A2"] = "tie_buffered"
+    assert generate.check(netlist, pins) == []
+    retie(netlist, "none_3", "A2", 0)
+    errors = generate.check(netlist, pins)
+    assert len(errors) == 1 and "the controlling level, so A1 no longer moves Y" in errors[0]
+
+
+def test_ties_that_together_leave_an_input_idle_are_refused(pins):
+    netlist = generate.build()
+    any_2 = dml_of(netlist, "any_2")
+    netlist.add("sg13g2_tielo", "tie_extra", L_LO="extra_low")
+    any_2.pins["A1"] = "extra_low"
+    assert generate.check(netlist, pins) == [f"{any_2.name}: the ties on A1 A2 leave B1 without effect"]
+
+
+def test_every_input_tied_is_refused(pins):
+    netlist = generate.build()
+    wake = dml_of(netlist, "wake_d")
+    for pin in "ABC":
+        netlist.add("sg13g2_tiehi", f"tie_extra_{pin}", L_HI=f"extra_{pin}")
+        wake.pins[pin] = f"extra_{pin}"
+    assert generate.check(netlist, pins) == [f"{wake.name}: every input is tied, so Y is constant"]
+
+
+def test_routed_ties_under_new_names_pass(pins):
+    """The flow's tie repair replaces each tie cell and renames its net."""
+    text = generate.verilog(generate.build())
+    for index, (output, pin) in enumerate(SPARE):
+        suffix = "high" if SPARE[(output, pin)] else "low"
+        text = text.replace(f"tie_{output}_{pin.lower()} ", f"u_dml_{index}_{index + 3} ")
+        text = text.replace(f"{output}_{pin.lower()}_{suffix}", f"net{index or ''}")
+    netlist = generate.read_verilog(text)
+    assert sum(instance.cell.startswith("sg13g2_tie") for instance in netlist.instances) == len(SPARE)
+    assert generate.check(netlist, pins) == []
+
+
+def test_tie_cell_without_a_constant_function_is_refused(pins):
+    garbled = {cell: dict(found) for cell, found in pins.items()}
+    garbled["sg13g2_tiehi"]["L_HI"] = None
+    errors = generate.check(generate.build(), garbled)
+    assert len(errors) == 6 and all("sg13g2_tiehi" in error and "evaluation gate" in error for error in errors)
+
+
+def test_tie_cell_missing_from_the_library_is_refused(pins):
+    reduced = {cell: found for cell, found in pins.items() if cell != "sg13g2_tielo"}
+    errors = generate.check(generate.build(), reduced)
+    assert sum("cell sg13g2_tielo is not in the library" in error for error in errors) == 4
+    assert sum("not by a Type" in error for error in errors) == 4
+
+
+def test_tie_on_a_pin_that_is_no_data_input_is_refused(pins):
+    netlist = generate.build()
+    wake = dml_of(netlist, "wake_d")
+    wake.pins["E"] = wake.pins.pop("D")
+    errors = generate.check(netlist, pins)
+    assert f"{wake.name}: tumol_nand4a_1 has no pin E" in errors
+    assert f"{wake.name}: tumol_nand4a_1 has no data input E" in errors
+
+
+def test_tie_on_a_cell_without_a_function_is_refused(pins, monkeypatch):
+    monkeypatch.delitem(generate.CELLS, "tumol_nand4a_1")
+    errors = generate.check(generate.build(), pins)
+    assert errors == ["u_nand4a_1_0: tumol_nand4a_1 is no cell of the TUMOL library"]
+
+
+def test_garbled_tie_statement_is_refused():
+    text = generate.verilog(generate.build()).replace("sg13g2_tielo tie_any_2_a2 (.L_LO(any_2_a2_low));",
+                                                      "sg13g2_tielo tie_any_2_a2 (.L_LO(any_2_a2_low) low);")
+    with pytest.raises(generate.NetlistError, match="instance tie_any_2_a2: connections not understood"):
+        generate.read_verilog(text)
+
+
+@pytest.mark.parametrize("function", sorted(library.FUNCTIONS))
+def test_controlling_levels_follow_from_the_function(function):
+    cell = library.cell(f"tumol_{function}a_1")
+    for pin in cell.inputs:
+        controlling = [level for level in (0, 1) if generate.idle_inputs(cell, {pin: level})]
+        assert controlling == [CONTROLLING[function][pin]], pin
+
+
+@pytest.mark.parametrize("name", library.ORDER_ONE)
+def test_a_tie_on_the_non_controlling_level_keeps_precharge_legal(name):
+    cell = library.cell(name)
+    precharge = 0 if cell.kind == "A" else 1
+    for pin in cell.inputs:
+        level = 1 - CONTROLLING[name[len("tumol_"):-3]][pin]
+        state = dict({each: precharge for each in cell.inputs}, CLK=precharge, **{pin: level})
+        assert logic.is_legal(cell, state), pin
 
 
 # --------------------------------------------------------------------------
@@ -157,8 +372,8 @@ def test_missing_cell_is_named(pins):
 
 def test_unknown_pin_is_named(pins):
     netlist = small()
-    netlist.instances[0].pins["SET_B"] = "rst_n"
-    assert generate.check(netlist, pins) == ["reg: sg13g2_dfrbp_1 has no pin SET_B"]
+    named(netlist, "reg_0").pins["SET_B"] = "rst_n"
+    assert generate.check(netlist, pins) == ["reg_0: sg13g2_dfrbp_1 has no pin SET_B"]
 
 
 def test_command_fails_without_the_tumol_library(tmp_path, capsys):
@@ -243,8 +458,8 @@ def test_proof_fails_on_a_missing_netlist(tmp_path):
 def chain_through(cell):
     """Type B NAND4 into Type A NOR4, with `cell` between them."""
     netlist = small("B", "A")
-    netlist.add(cell, "between", A="middle", **{"Y" if "inv" in cell else "X": "moved"})
-    netlist.instances[-2].pins["A"] = "moved"
+    netlist.add(cell, "between", A="middle_0", **{"Y" if "inv" in cell else "X": "moved"})
+    named(netlist, "u_nor4a_1_0").pins["A"] = "moved"
     return netlist
 
 
@@ -269,10 +484,10 @@ def test_inverter_between_dml_cells_is_refused(pins):
 def test_buffered_clock_and_resized_swapped_evaluation_gate_pass(pins):
     netlist = small("B", "A")
     netlist.add("sg13g2_buf_8", "clock_buffer", A=generate.CLOCK["B"], X="clock_leaf")
-    gate = netlist.instances[1]
+    gate = named(netlist, "eval_b_0")
     gate.cell = "sg13g2_or2_2"
-    gate.pins.update(A="clock_leaf", B="q")
-    netlist.instances[2].pins["CLK"] = "clock_leaf"
+    gate.pins.update(A="clock_leaf", B="q_0")
+    named(netlist, "u_nand4b_1_0").pins["CLK"] = "clock_leaf"
     assert generate.check(netlist, pins) == []
 
 
@@ -280,7 +495,7 @@ def test_buffer_loop_is_refused(pins):
     netlist = small()
     netlist.add("sg13g2_buf_1", "loop_1", A="loop_b", X="loop_a")
     netlist.add("sg13g2_buf_1", "loop_2", A="loop_a", X="loop_b")
-    netlist.instances[3].pins["A"] = "loop_a"
+    named(netlist, "u_nor4a_1_0").pins["A"] = "loop_a"
     with pytest.raises(generate.NetlistError, match="loop of buffers"):
         generate.check(netlist, pins)
 
@@ -292,7 +507,7 @@ def test_garbled_statement_is_refused():
 
 
 def test_garbled_connection_is_refused():
-    text = generate.verilog(small()).replace(".D(d)", ".D(d) junk")
+    text = generate.verilog(small()).replace(".D(d_0)", ".D(d_0) junk")
     with pytest.raises(generate.NetlistError, match="connections not understood"):
         generate.read_verilog(text)
 
@@ -470,7 +685,7 @@ def test_buffer_loop_in_a_clock_tree_is_refused():
 def test_unbuffered_clocks_are_refused():
     errors = generate.tree_errors(small())
     assert errors == ["clock dml_clk_a must drive one buffer, not u_nor4a_1_0.CLK",
-                      "clock dml_clk_b must drive one buffer, not eval_b_0.B u_nand4b_1_0.CLK"]
+                      "clock dml_clk_b must drive one buffer, not eval_b_0.B eval_b_1.B eval_b_2.B and 5 more"]
 
 
 def test_clocks_without_loads_are_refused():
