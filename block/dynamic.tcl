@@ -55,11 +55,19 @@ proc driver {pin} {
 proc data_pins {instance} {
     set found {}
     foreach pin [get_pins -of_objects $instance -filter "direction==input"] {
-        if {[get_property $pin lib_pin_name] ne "CLK"} {
+        if {[get_property $pin lib_pin_name] ne "CLK" && ![tied $pin]} {
             lappend found $pin
         }
     }
     return $found
+}
+
+# A spare input held by a tie cell has no arrival and no timing, so it is
+# left out of the data pins. A tie cell drives a constant and has no input.
+proc tied {pin} {
+    set cell [get_cells -of_objects [driver $pin]]
+    return [expr {[get_pins -quiet -of_objects $cell -filter "direction==input"] eq ""
+                  && [sta::pin_sim_logic_value $pin] in {0 1}}]
 }
 
 # Output edges: a DML output precharges Y high in Type A and low in Type B
@@ -129,9 +137,10 @@ proc capture_pins {} {
 # Report rows
 # --------------------------------------------------------------------------
 
+# A pin that no path reaches reads -inf or inf, which Tcl takes for a double.
 proc time_of {pin edge kind} {
     set value [get_property $pin arrival_${kind}_$edge]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
         fail "pin [get_full_name $pin] has no $kind $edge arrival ($value)"
     }
     return [figure $value]
