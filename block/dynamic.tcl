@@ -62,6 +62,26 @@ proc data_pins {instance} {
     return $found
 }
 
+# Level of a pin whose net a kit tie cell drives, through buffers; '' for
+# any other driver
+proc tie_level {pin} {
+    set net [get_nets -quiet -of_objects $pin]
+    while {$net ne ""} {
+        set drivers [get_pins -quiet -of_objects $net -filter "direction==output"]
+        if {[llength $drivers] != 1} {
+            return ""
+        }
+        set cell [get_cells -of_objects [lindex $drivers 0]]
+        switch -regexp -- [ref $cell] {
+            {^sg13g2_tiehi$}    { return 1 }
+            {^sg13g2_tielo$}    { return 0 }
+            {^sg13g2_buf_\d+$}  { set net [get_nets -quiet -of_objects [pin_of $cell A]] }
+            default             { return "" }
+        }
+    }
+    return ""
+}
+
 # Output edges: a DML output precharges Y high in Type A and low in Type B
 proc precharge_edge {kind} {
     return [expr {$kind eq "A" ? "rise" : "fall"}]
@@ -76,6 +96,9 @@ proc evaluation_gates {dml} {
     set gates [dict create]
     foreach instance $dml {
         foreach pin [data_pins $instance] {
+            if {[tie_level $pin] ne ""} {
+                continue
+            }
             set source [driver $pin]
             set gate [get_cells -of_objects $source]
             if {[dml_type $gate] ne ""} {
@@ -325,7 +348,16 @@ proc main {} {
             pin_row $channel clock $clock_pin [expr {$kind eq "A" ? "fall" : "rise"}]
             pin_row $channel evaluate $clock_pin [expr {$kind eq "A" ? "rise" : "fall"}]
             foreach pin [data_pins $instance] {
-                pin_row $channel input $pin [expr {$kind eq "A" ? "fall" : "rise"}]
+                set level [tie_level $pin]
+                if {$level eq ""} {
+                    pin_row $channel input $pin [expr {$kind eq "A" ? "fall" : "rise"}]
+                    continue
+                }
+                set constant [sta::pin_sim_logic_value $pin]
+                if {$constant in {0 1} && $constant != $level} {
+                    fail "[get_full_name $pin] is tied to $level but held at $constant"
+                }
+                puts $channel [format "%-9s %-26s %-16s %s" tied [get_full_name $pin] [ref $instance] $level]
             }
             set output [pin_of $instance Y]
             pin_row $channel output $output [precharge_edge $kind]

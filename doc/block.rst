@@ -349,15 +349,30 @@ edge that starts the phase.
      - twice the longer half, and at least the register need
 
 A DML output is complete when it is within 10 % of VDD of its precharge rail.
-Its completion time is the latest, over its CLK pin and its data pins, of the
-pin's arrival plus the arc's completion time at the pin's slew and the
-output's load, taken from the precharge arcs (section 4.4). OpenSTA itself
-propagates the 50 % arrivals, taking the later of each cell's CLK and input
-arrivals. Paths are ranked by these needs, not by static delay. ``make
-timing`` prints the five worst evaluate paths, precharge nodes and launched
-data pins of each corner, the five worst hold paths, the latency and slew of
-each DML clock and of the register clock, and the skew between the two DML
-clocks. Every CLK slew must lie within the 0.3294 ns of the precharge arcs'
+Each pin's release is its arrival plus the completion time of its precharge
+arc at the pin's slew and the output's load (section 4.4). The CLK pin takes
+its arc with the inputs released. The evaluation network (the NMOS pull-down
+of Type A, the PMOS pull-up of Type B, without the precharge device) is off
+at the latest, over its paths from Y to the rail, of the earliest release
+within each path. The paths are read from the cell's schematic, so that an
+OAI21 Type A output is off as soon as B1 releases, or once both A1 and A2
+have. The completion is the later of the CLK release and the network's, and
+the pin that sets it is printed. OpenSTA itself propagates the 50 % arrivals,
+taking the later of each cell's CLK and input arrivals, so its arrival at Y
+can come after the completion. Paths are ranked by these needs, not by static
+delay.
+
+A data pin on a kit tie cell, directly or through buffers, has no arrival.
+The precharge report lists it as tied with its level. Its device counts as
+released from the start when the level holds it off, and as never released
+when the level holds it on. The run fails on a cell whose schematic gives no
+network, on a network path that can never turn off or a network that can
+never conduct, and on a data pin with neither an arrival nor a tied line.
+
+``make timing`` prints the five worst evaluate paths, precharge nodes and
+launched data pins of each corner, the five worst hold paths, the latency and
+slew of each DML clock and of the register clock, and the skew between the
+two DML clocks. Every CLK slew must lie within the 0.3294 ns of the precharge arcs'
 CLK tables, and every lookup within the tables. As a second calculation, the
 worst evaluate path is summed from the static Liberty and the worst precharge
 node's path from the precharge arcs, at the slews and loads that OpenSTA

@@ -90,8 +90,8 @@ NODE_A = [
 NODE_B = [
     pin_row("clock", "u_aoi21b_1_1/CLK", "tumol_aoi21b_1", "rise", 10.30, 10.28, 0.10),
     pin_row("evaluate", "u_aoi21b_1_1/CLK", "tumol_aoi21b_1", "fall", 0.30, 0.28, 0.10),
-    pin_row("input", "u_aoi21b_1_1/A1", "tumol_aoi21b_1", "rise", 10.35, 10.33, 0.05),
-    pin_row("input", "u_aoi21b_1_1/A2", "tumol_aoi21b_1", "rise", 10.35, 10.33, 0.05),
+    pin_row("input", "u_aoi21b_1_1/A1", "tumol_aoi21b_1", "rise", 10.52, 10.50, 0.05),
+    pin_row("input", "u_aoi21b_1_1/A2", "tumol_aoi21b_1", "rise", 10.50, 10.48, 0.05),
     pin_row("input", "u_aoi21b_1_1/B1", "tumol_aoi21b_1", "rise", 10.4808, 10.4808, 0.1536),
     pin_row("output", "u_aoi21b_1_1/Y", "tumol_aoi21b_1", "fall", 10.5920, 10.5920, 0.0858),
     "load      u_aoi21b_1_1/Y             tumol_aoi21b_1   0.004300",
@@ -137,7 +137,8 @@ def arcs(corner=TYP, clock=0.3, data=0.2, drop=None):
     slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408]
     loads = [0.001, 0.0234, 0.039, 0.0648, 0.108]
     cells = {}
-    for cell, pins in (("tumol_oai21a_1", ("A1", "A2", "B1")), ("tumol_aoi21b_1", ("A1", "A2", "B1"))):
+    for cell in ("tumol_oai21a_1", "tumol_aoi21b_1", "tumol_aoi21a_1", "tumol_oai21b_1"):
+        pins = ("A1", "A2", "B1")
         entries = {pin: {"complete": [[data] * 5 for _ in slews]} for pin in pins}
         entries["CLK_released"] = {"complete": [[clock] * 5 for _ in slews[:4]]}
         if drop and drop[0] == cell:
@@ -307,14 +308,15 @@ def report_pair(tmp_path, pins=None, hold=0.1058, slacks=(8.85,), register=(19.4
     return evaluate, precharge
 
 
-def test_later_of_clock_and_input_governs(tmp_path):
+def test_later_of_clock_and_network_governs(tmp_path):
     _, precharge = report_pair(tmp_path)
     clock_late = {node["instance"]: node for node in phases.nodes(precharge, arcs(clock=0.5, data=0.1))}
     data_late = {node["instance"]: node for node in phases.nodes(precharge, arcs(clock=0.1, data=0.5))}
     assert clock_late["u_oai21a_1_0"]["governing"] == "CLK"
     assert clock_late["u_oai21a_1_0"]["complete"] == pytest.approx(0.25 + 0.5)
-    assert data_late["u_oai21a_1_0"]["governing"] in ("A1", "A2")
-    assert data_late["u_oai21a_1_0"]["complete"] == pytest.approx(0.40 + 0.5)
+    assert data_late["u_oai21a_1_0"]["governing"] == "B1"
+    assert data_late["u_oai21a_1_0"]["complete"] == pytest.approx(0.3462 + 0.5)
+    assert data_late["u_oai21a_1_0"]["clock_complete"] == pytest.approx(0.25 + 0.1)
 
 
 def test_node_need_counts_its_evaluate_latency(tmp_path):
@@ -392,7 +394,7 @@ def test_worst_precharge_node_in_both_orders(tmp_path, nodes):
     assert result["low_need"] == pytest.approx(worst)
     assert result["period_50"] == pytest.approx(2 * worst)
     assert [item["pin"] for item in result["precharge"]] == ["u_aoi21b_1_1/Y", "u_oai21a_1_0/Y"]
-    assert [item["need"] for item in result["precharge"]] == pytest.approx([worst, 0.90 - 0.221 + 0.1])
+    assert [item["need"] for item in result["precharge"]] == pytest.approx([worst, 0.8462 - 0.221 + 0.1])
 
 
 @pytest.mark.parametrize("gates", [GATE_A + GATE_B, GATE_B + GATE_A], ids=["a_first", "b_first"])
@@ -437,6 +439,170 @@ def test_output_without_load_fails(tmp_path):
     _, precharge = report_pair(tmp_path, pins=pins)
     with pytest.raises(phases.PhaseError, match="no load on u_aoi21b_1_1/Y"):
         phases.nodes(precharge, arcs())
+
+
+# --------------------------------------------------------------------------
+# Evaluation network
+# --------------------------------------------------------------------------
+
+def dml_pins(cell, arrivals, tied=(), instance="u_test_0"):
+    """Pin rows of one DML instance, data pins at the given latest arrivals."""
+    kind = phases.kind_of(cell)
+    release, evaluate = ("fall", "rise") if kind == "A" else ("rise", "fall")
+    lines = [pin_row("clock", f"{instance}/CLK", cell, release, 10.20, 10.19, 0.09),
+             pin_row("evaluate", f"{instance}/CLK", cell, evaluate, 0.25, 0.24, 0.09)]
+    for pin, latest in arrivals:
+        lines.append(pin_row("input", f"{instance}/{pin}", cell, release, latest, latest - 0.02, 0.05))
+    lines.append(pin_row("output", f"{instance}/Y", cell, phases.precharge_edge(kind), 10.9, 10.9, 0.1))
+    lines.append(f"load      {instance}/Y             {cell}   0.005000")
+    lines += [f"tied      {instance}/{pin} {cell} {level}" for pin, level in tied]
+    return lines
+
+
+# Data arcs of 0.5 ns against a CLK arc of 0.1 ns, so the network sets Y
+def node_of(tmp_path, pins, schematics=phases.SCHEMATICS):
+    _, precharge = report_pair(tmp_path, pins=pins)
+    return phases.nodes(precharge, arcs(clock=0.1, data=0.5), schematics=schematics)[0]
+
+
+@pytest.mark.parametrize("cell, paths", [
+    ("tumol_oai21a_1", {("A1", "B1"), ("A2", "B1")}),
+    ("tumol_aoi21a_1", {("A1", "A2"), ("B1",)}),
+    ("tumol_oai21b_1", {("A1", "A2"), ("B1",)}),
+    ("tumol_aoi21b_1", {("A1", "B1"), ("A2", "B1")}),
+    ("tumol_nand4a_1", {("A", "B", "C", "D")}),
+    ("tumol_nand4b_1", {("A",), ("B",), ("C",), ("D",)}),
+    ("tumol_nor4a_1", {("A",), ("B",), ("C",), ("D",)}),
+    ("tumol_nor4b_1", {("A", "B", "C", "D")}),
+])
+def test_network_paths_from_the_schematic(cell, paths):
+    assert {tuple(sorted(path)) for path in phases.network(cell)} == paths
+
+
+# OAI21 Type A pulls Y down through B1 and either of A1 and A2
+@pytest.mark.parametrize("arrivals, pin, release", [
+    ((("A1", 10.40), ("A2", 10.45), ("B1", 10.30)), "B1", 10.30),
+    ((("B1", 10.30), ("A2", 10.45), ("A1", 10.40)), "B1", 10.30),
+    ((("A1", 10.30), ("A2", 10.35), ("B1", 10.45)), "A2", 10.35),
+    ((("A1", 10.35), ("A2", 10.30), ("B1", 10.45)), "A1", 10.35),
+], ids=["b1_first", "b1_first_rows_reversed", "a1_a2_first", "a2_a1_first"])
+def test_oai21a_completes_when_its_network_is_off(tmp_path, arrivals, pin, release):
+    node = node_of(tmp_path, dml_pins("tumol_oai21a_1", arrivals))
+    assert node["governing"] == pin
+    assert node["complete"] == pytest.approx(release + 0.5 - 10.0)
+    assert node["clock_complete"] == pytest.approx(0.20 + 0.1)
+
+
+@pytest.mark.parametrize("releases, expected", [
+    ({"A1": 1.0, "A2": 2.0, "B1": 3.0}, (2.0, "A2")),
+    ({"A1": 2.0, "A2": 1.0, "B1": 3.0}, (2.0, "A1")),
+    ({"A1": 2.0, "A2": 3.0, "B1": 1.0}, (1.0, "B1")),
+    ({"A1": 3.0, "A2": 2.0, "B1": 1.0}, (1.0, "B1")),
+])
+def test_network_off_is_the_latest_path_of_earliest_releases(releases, expected):
+    paths = phases.network("tumol_oai21a_1")
+    assert phases.network_off(paths, releases) == expected
+    assert phases.network_off(paths[::-1], releases) == expected
+
+
+SCHEMATIC = (REPO / "cells" / "tumol_oai21a_1.spice").read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "cannot read the schematic"),
+    (("XN2 Y B1 n1 VSS", "XN2 Y B1 n3 VSS"), "no path from Y to VSS"),
+    (("XN1 n1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n",
+      "XN1 n1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\nXN3 n1 n2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"),
+     "XN3 of the evaluation network has its gate on n2, not on a data pin"),
+    (("XN2 Y B1 n1 VSS", "XN2 Y B1 n1 VDD"), "gives no evaluation network"),
+], ids=["missing", "no_path", "gate_off_the_data_pins", "garbled"])
+def test_cell_without_its_network_is_refused(tmp_path, change, message):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    if change is not None:
+        assert change[0] in SCHEMATIC
+        write(folder, "tumol_oai21a_1.spice", SCHEMATIC.replace(*change))
+    pins = dml_pins("tumol_oai21a_1", (("A1", 10.4), ("A2", 10.4), ("B1", 10.3)))
+    with pytest.raises(phases.PhaseError, match=message):
+        node_of(tmp_path, pins, schematics=folder)
+
+
+def test_cell_outside_the_library_is_refused():
+    with pytest.raises(phases.PhaseError, match="tumol_oai21a_2: no such cell in the library"):
+        phases.network("tumol_oai21a_2")
+
+
+# A2 tied; each case has the other two pins in the order that tells the levels apart
+@pytest.mark.parametrize("cell, level, arrivals, pin", [
+    ("tumol_oai21a_1", 0, (("A1", 10.30), ("B1", 10.40)), "A1"),
+    ("tumol_oai21a_1", 1, (("A1", 10.30), ("B1", 10.40)), "B1"),
+    ("tumol_aoi21a_1", 0, (("A1", 10.40), ("B1", 10.30)), "B1"),
+    ("tumol_aoi21a_1", 1, (("A1", 10.40), ("B1", 10.30)), "A1"),
+    ("tumol_oai21b_1", 1, (("A1", 10.40), ("B1", 10.30)), "B1"),
+    ("tumol_oai21b_1", 0, (("A1", 10.40), ("B1", 10.30)), "A1"),
+    ("tumol_aoi21b_1", 1, (("A1", 10.30), ("B1", 10.40)), "A1"),
+    ("tumol_aoi21b_1", 0, (("A1", 10.30), ("B1", 10.40)), "B1"),
+], ids=["oai21a_low", "oai21a_high", "aoi21a_low", "aoi21a_high", "oai21b_high", "oai21b_low",
+        "aoi21b_high", "aoi21b_low"])
+def test_tied_pin_by_its_level(tmp_path, cell, level, arrivals, pin):
+    node = node_of(tmp_path, dml_pins(cell, arrivals, tied=(("A2", level),)))
+    assert node["governing"] == pin
+    assert node["complete"] == pytest.approx(dict(arrivals)[pin] + 0.5 - 10.0)
+
+
+@pytest.mark.parametrize("tied, message", [
+    ((("A2", 1), ("B1", 1)), "path B1-A2 of the evaluation network never turns off"),
+    ((("B1", 0),), "the evaluation network never conducts"),
+], ids=["never_off", "never_on"])
+def test_tied_network_that_cannot_switch_is_refused(tmp_path, tied, message):
+    arrivals = [(pin, 10.3) for pin in ("A1", "A2", "B1") if pin not in dict(tied)]
+    with pytest.raises(phases.PhaseError, match=message):
+        node_of(tmp_path, dml_pins("tumol_oai21a_1", arrivals, tied=tied))
+
+
+def test_pin_without_row_or_tied_line_is_refused(tmp_path):
+    pins = [line for line in PINS if "u_oai21a_1_0/A2" not in line]
+    _, precharge = report_pair(tmp_path, pins=pins)
+    with pytest.raises(phases.PhaseError, match="u_oai21a_1_0/A2 has neither an arrival nor a tied line"):
+        phases.nodes(precharge, arcs())
+
+
+@pytest.mark.parametrize("tied, message", [
+    ("tied      u_oai21a_1_0/A2 tumol_oai21a_1 0", "u_oai21a_1_0/A2 has both an arrival and a tied line"),
+    ("tied      u_other_0/A2 tumol_oai21a_1 0", "tied pin u_other_0/A2 belongs to no DML instance"),
+    ("tied      u_aoi21b_1_1/A2 tumol_aoi21a_1 1", "tied line names tumol_aoi21a_1, the pins section tumol_aoi21b_1"),
+], ids=["with_row", "no_instance", "other_cell"])
+def test_tied_line_that_does_not_fit_is_refused(tmp_path, tied, message):
+    pins = [line for line in PINS if "u_aoi21b_1_1/A2" not in line or tied.split()[1] != "u_aoi21b_1_1/A2"]
+    _, precharge = report_pair(tmp_path, pins=pins + [tied])
+    with pytest.raises(phases.PhaseError, match=message):
+        phases.nodes(precharge, arcs())
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tied      u_oai21a_1_0/A2 tumol_oai21a_1 2", "line not understood"),
+    ("tied      u_oai21a_1_0/A2 tumol_oai21a_1", "line not understood"),
+    ("tied      u_oai21a_1_0 tumol_oai21a_1 0", "line not understood"),
+    ("tied      u_oai21a_1_0/A2 tumol_oai21a_1 1 0", "line not understood"),
+    ("tied      u_oai21a_1_0/A2 tumol_oai21a_1 high", "line not understood"),
+    ("tied      eval_a_0/A sg13g2_and2_1 1", "on sg13g2_and2_1, not on a DML cell"),
+], ids=["level_2", "no_level", "no_pin", "extra_word", "level_word", "kit_cell"])
+def test_garbled_tied_line_fails(tmp_path, line, message):
+    with pytest.raises(phases.PhaseError, match=message):
+        phases.read(write(tmp_path, "p.rpt", precharge_text(extra=[line])), TYP, "precharge")
+
+
+def test_pin_tied_twice_fails(tmp_path):
+    line = "tied      u_test_0/A2 tumol_oai21a_1 0"
+    with pytest.raises(phases.PhaseError, match="u_test_0/A2 is tied twice"):
+        phases.read(write(tmp_path, "p.rpt", precharge_text(extra=[line, line])), TYP, "precharge")
+
+
+def test_tied_line_is_read(tmp_path):
+    pins = dml_pins("tumol_oai21a_1", (("A1", 10.3), ("B1", 10.4)), tied=(("A2", 0),))
+    report = phases.read(write(tmp_path, "p.rpt", precharge_text(pins=pins)), TYP, "precharge")
+    assert report["tied"] == {"u_test_0/A2": {"pin": "u_test_0/A2", "cell": "tumol_oai21a_1", "level": 0}}
+    assert all(row["role"] != "tied" for row in report["pins"])
 
 
 # --------------------------------------------------------------------------
@@ -514,6 +680,24 @@ def test_constant_clock_pin_fails(tmp_path):
                        SPEF=str(write(tmp_path, "unread.spef", "")))
     assert done.returncode != 0
     assert "DML clock pin u_nor4a_1_0/CLK is held at 0 in dynamic mode" in done.stdout + done.stderr
+
+
+def test_tie_cells_give_tied_lines(tmp_path):
+    assert ODB.is_file(), "the routed block is not built"
+    environment = dict(os.environ, ODB=str(ODB), OUT=str(tmp_path / "tied.odb"))
+    done = subprocess.run([shutil.which("openroad"), "-exit", "-no_splash", str(CASES / "tie_spare_inputs.tcl")],
+                          cwd=REPO, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = run_dynamic(tmp_path, ODB=str(tmp_path / "tied.odb"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    report = phases.read(tmp_path / "out.rpt", TYP, "precharge")
+    assert report["tied"] == {
+        "u_oai21a_1_1/A2": {"pin": "u_oai21a_1_1/A2", "cell": "tumol_oai21a_1", "level": 0},
+        "u_aoi21b_1_0/A2": {"pin": "u_aoi21b_1_0/A2", "cell": "tumol_aoi21b_1", "level": 1},
+    }
+    inputs = {row["pin"] for row in report["pins"] if row["role"] == "input"}
+    assert {"u_oai21a_1_1/A1", "u_oai21a_1_1/B1", "u_aoi21b_1_0/A1", "u_aoi21b_1_0/B1"} <= inputs
+    assert not inputs & set(report["tied"])
 
 
 # --------------------------------------------------------------------------
