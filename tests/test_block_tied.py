@@ -53,13 +53,19 @@ def input_rows(report):
     return {line.split()[1] for line in report.splitlines() if re.match(r"input\s", line)}
 
 
-def test_tied_pins_are_left_out_and_the_others_kept(tmp_path):
+def tied_rows(report):
+    return {line.split()[1]: line.split()[3] for line in report.splitlines() if re.match(r"tied\s", line)}
+
+
+def test_tied_pins_are_listed_as_tied_and_the_others_kept(tmp_path):
     done = run_dynamic(tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
-    rows = input_rows((tmp_path / "out.rpt").read_text())
+    report = (tmp_path / "out.rpt").read_text()
+    rows = input_rows(report)
     tied = tied_pins()
     assert len(tied) == 10
     assert not rows & tied
+    assert set(tied_rows(report)) == tied
     for pin in tied:
         instance = pin.split("/")[0]
         assert any(row.startswith(f"{instance}/") for row in rows), instance
