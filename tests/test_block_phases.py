@@ -691,10 +691,9 @@ def test_tie_cells_give_tied_lines(tmp_path):
     done = run_dynamic(tmp_path, ODB=str(tmp_path / "tied.odb"))
     assert done.returncode == 0, done.stdout + done.stderr
     report = phases.read(tmp_path / "out.rpt", TYP, "precharge")
-    assert report["tied"] == {
-        "u_oai21a_1_1/A2": {"pin": "u_oai21a_1_1/A2", "cell": "tumol_oai21a_1", "level": 0},
-        "u_aoi21b_1_0/A2": {"pin": "u_aoi21b_1_0/A2", "cell": "tumol_aoi21b_1", "level": 1},
-    }
+    # The routed block has tie cells of its own; these two are the script's
+    assert report["tied"]["u_oai21a_1_1/A2"] == {"pin": "u_oai21a_1_1/A2", "cell": "tumol_oai21a_1", "level": 0}
+    assert report["tied"]["u_aoi21b_1_0/A2"] == {"pin": "u_aoi21b_1_0/A2", "cell": "tumol_aoi21b_1", "level": 1}
     inputs = {row["pin"] for row in report["pins"] if row["role"] == "input"}
     assert {"u_oai21a_1_1/A1", "u_oai21a_1_1/B1", "u_aoi21b_1_0/A1", "u_aoi21b_1_0/B1"} <= inputs
     assert not inputs & set(report["tied"])
