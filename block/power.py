@@ -67,8 +67,9 @@ NOTES = (
     "Dynamic mode: a DML output's precharge transition draws the internal energy of its static Liberty's"
     " data-pin tables, because the Liberty has no CLK to Y power arc. The CLK pin draws its own input table.",
     "Contention: the DC supply current of the state farthest from the precharge rail, drawn from the"
-    " precharge edge at CLK until the latest data pin releases (the latest arrivals of the precharge"
-    " report), in every cycle in which the cell evaluated. The transient current of the edge and shorter"
+    " precharge edge at CLK until the evaluation network is off, the latest over its paths of the earliest"
+    " data release in each (the latest arrivals of the precharge report), in every cycle in which the cell"
+    " evaluated. The transient current of the edge and shorter"
     " holds of the inputs are left out.",
     "Contention states lie outside the Liberty's leakage states, so the contention figure is not counted"
     " twice. Leakage is the Liberty's, weighted by the simulated duty of each pin.",
@@ -557,21 +558,40 @@ def contention_current(name, record, corner, extracted, folder):
 
 
 def waits(report):
-    """Latest data release less the CLK precharge arrival, ns, for every DML instance."""
+    """Evaluation network's release less the CLK precharge arrival, ns, for every DML instance.
+
+    Contention lasts until the network is off, at the latest over its paths of
+    the earliest data release within each, as the phase timing takes it.
+    """
     found = {}
     for row in report["pins"]:
         if row["role"] not in ("clock", "input"):
             continue
         instance = row["pin"].rsplit("/", 1)[0]
-        entry = found.setdefault(instance, {"cell": row["cell"], "clock": None, "release": None, "pin": None})
+        entry = found.setdefault(instance, {"cell": row["cell"], "clock": None, "inputs": {}})
         if row["role"] == "clock":
             entry["clock"] = row["latest"]
-        elif entry["release"] is None or row["latest"] > entry["release"]:
-            entry["release"], entry["pin"] = row["latest"], row["pin"].rsplit("/", 1)[1]
+        else:
+            entry["inputs"][row["pin"].rsplit("/", 1)[1]] = row["latest"]
+    for name, tie in report.get("tied", {}).items():
+        instance, pin = name.rsplit("/", 1)
+        if instance not in found:
+            raise PowerError(f"tied pin {name} belongs to no DML instance of the precharge report")
+        conducting = phases.conducts(phases.kind_of(tie["cell"]), tie["level"])
+        found[instance]["inputs"][pin] = float("inf") if conducting else float("-inf")
     for instance, entry in found.items():
-        if entry["clock"] is None or entry["release"] is None:
+        if entry["clock"] is None or not entry["inputs"]:
             raise PowerError(f"{instance}: the precharge report lacks its CLK or data rows")
+        try:
+            paths = phases.network(entry["cell"])
+            missing = sorted({pin for path in paths for pin in path} - set(entry["inputs"]))
+            if missing:
+                raise PowerError(f"{instance}: the precharge report has no row of {', '.join(missing)}")
+            entry["release"], entry["pin"] = phases.network_off(paths, entry["inputs"])
+        except phases.PhaseError as error:
+            raise PowerError(f"{instance}: {error}") from None
         entry["wait"] = entry["release"] - entry["clock"]
+        del entry["inputs"]
     if not found:
         raise PowerError("the precharge report holds no DML cell")
     return found

@@ -280,20 +280,47 @@ def pins(rows):
                      for role, pin, cell, latest in rows]}
 
 
-def test_wait_takes_the_latest_data_pin_in_both_orders():
+def test_wait_of_a_series_network_takes_its_earliest_release_in_both_orders():
+    # NAND4 Type A: one series path, off at its earliest release
     first = power.waits(pins([("clock", "u_a/CLK", "tumol_nand4a_1", 10.40),
                               ("input", "u_a/A", "tumol_nand4a_1", 10.65),
-                              ("input", "u_a/B", "tumol_nand4a_1", 10.50)]))
+                              ("input", "u_a/B", "tumol_nand4a_1", 10.50),
+                              ("input", "u_a/C", "tumol_nand4a_1", 10.70),
+                              ("input", "u_a/D", "tumol_nand4a_1", 10.70)]))
     second = power.waits(pins([("clock", "u_a/CLK", "tumol_nand4a_1", 10.40),
                                ("input", "u_a/A", "tumol_nand4a_1", 10.50),
-                               ("input", "u_a/B", "tumol_nand4a_1", 10.65)]))
+                               ("input", "u_a/B", "tumol_nand4a_1", 10.65),
+                               ("input", "u_a/C", "tumol_nand4a_1", 10.70),
+                               ("input", "u_a/D", "tumol_nand4a_1", 10.70)]))
+    assert first["u_a"]["wait"] == pytest.approx(0.10) and first["u_a"]["pin"] == "B"
+    assert second["u_a"]["wait"] == pytest.approx(0.10) and second["u_a"]["pin"] == "A"
+
+
+def test_wait_follows_the_network_paths_in_both_orders():
+    # NOR4 Type A: four parallel paths, off at the latest release
+    rows = [("clock", "u_a/CLK", "tumol_nor4a_1", 10.40), ("input", "u_a/A", "tumol_nor4a_1", 10.65),
+            ("input", "u_a/B", "tumol_nor4a_1", 10.50), ("input", "u_a/C", "tumol_nor4a_1", 10.45),
+            ("input", "u_a/D", "tumol_nor4a_1", 10.45)]
+    first = power.waits(pins(rows))
+    rows[1], rows[2] = ("input", "u_a/A", "tumol_nor4a_1", 10.50), ("input", "u_a/B", "tumol_nor4a_1", 10.65)
+    second = power.waits(pins(rows))
     assert first["u_a"]["wait"] == pytest.approx(0.25) and first["u_a"]["pin"] == "A"
     assert second["u_a"]["wait"] == pytest.approx(0.25) and second["u_a"]["pin"] == "B"
 
 
-def test_wait_without_clock_row_fails():
-    with pytest.raises(power.PowerError, match="lacks its CLK or data rows"):
-        power.waits(pins([("input", "u_a/A", "tumol_nand4a_1", 10.5)]))
+def test_wait_of_oai21a_ends_at_b1_when_it_releases_first():
+    report = pins([("clock", "u_a/CLK", "tumol_oai21a_1", 10.40), ("input", "u_a/A1", "tumol_oai21a_1", 10.73),
+                   ("input", "u_a/B1", "tumol_oai21a_1", 10.49)])
+    report["tied"] = {"u_a/A2": {"pin": "u_a/A2", "cell": "tumol_oai21a_1", "level": 0}}
+    found = power.waits(report)
+    assert found["u_a"]["wait"] == pytest.approx(0.09) and found["u_a"]["pin"] == "B1"
+
+
+def test_wait_with_a_data_pin_missing_fails():
+    with pytest.raises(power.PowerError, match="has no row of A2"):
+        power.waits(pins([("clock", "u_a/CLK", "tumol_oai21a_1", 10.40),
+                          ("input", "u_a/A1", "tumol_oai21a_1", 10.73),
+                          ("input", "u_a/B1", "tumol_oai21a_1", 10.49)]))
 
 
 def test_contention_energy_by_hand():
