@@ -33,6 +33,7 @@ TUMOL_LIB = "lib/tumol_typ_1p20V_25C.lib"
 DECK = "critical.sp"
 WAVES = "critical_waves.txt"
 CIRCUITS = "circuits.json"
+STAGES = "stages.json"
 
 # Ports at their levels in each mode; clk is the one that moves
 CLOCK_PORT = "clk"
@@ -44,11 +45,20 @@ EDGE_PS = 20                # ideal clock and vector edges
 STEP_PS = 10                # largest time step
 SETTLE_NS = 1.0             # after the last measured edge
 COMPLETE = 0.10             # share of VDD from the precharge rail
+WARM_UP = 2                 # clock cycles of one full toggle ahead of the measured ones
 
+
+
+DML_CLOCK_PIN = "CLK"
 
 
 class CriticalError(ValueError):
     pass
+
+
+def precharge_level(instance):
+    """Level of a DML output while its clock precharges."""
+    return {"A": 1, "B": 0}[instance.dml]
 
 
 # --------------------------------------------------------------------------
@@ -284,15 +294,42 @@ def evaluate(function, values):
 
 
 def sensitising(function, path_pins, free, fixed):
-    """Levels of the free pins under which the output follows the path pins; the first such in order."""
-    for levels in itertools.product((0, 1), repeat=len(free)):
+    """Levels of the free pins under which the output follows the path pins; the first such in order.
+
+    A free entry may be a tuple of pins on one net, which take one level.
+    """
+    groups = [entry if isinstance(entry, tuple) else (entry,) for entry in free]
+    for levels in itertools.product((0, 1), repeat=len(groups)):
         values = dict(fixed)
-        values.update(zip(free, levels))
+        for group, level in zip(groups, levels):
+            values.update({pin: level for pin in group})
         low = evaluate(function, {**values, **{pin: 0 for pin in path_pins}})
         high = evaluate(function, {**values, **{pin: 1 for pin in path_pins}})
         if low != high:
-            return dict(zip(free, levels)), high < low
+            return {pin: values[pin] for group in groups for pin in group}, high < low
     raise CriticalError(f"function '{function}': no levels let {', '.join(path_pins)} through")
+
+
+def evaluating(function, free, fixed, target, rest):
+    """Levels of the free pins that give the output target, with the fewest pins away from rest.
+
+    A free entry may be a tuple of pins on one net, which take one level; a tie keeps the first in order.
+    """
+    groups = [entry if isinstance(entry, tuple) else (entry,) for entry in free]
+    best, moved = None, None
+    for levels in itertools.product((0, 1), repeat=len(groups)):
+        values = dict(fixed)
+        for group, level in zip(groups, levels):
+            values.update({pin: level for pin in group})
+        if evaluate(function, values) != target:
+            continue
+        count = sum(len(group) for group, level in zip(groups, levels) if level != rest)
+        if best is None or count < moved:
+            best, moved = {pin: values[pin] for group in groups for pin in group}, count
+    if best is None:
+        pins = ", ".join(pin for group in groups for pin in group)
+        raise CriticalError(f"function '{function}': no levels of {pins} give {target}")
+    return best
 
 
 # --------------------------------------------------------------------------
@@ -393,6 +430,32 @@ class Design:
             raise CriticalError(f"cell {instance.cell} has no function on {pin}")
         return function
 
+    def behind_buffers(self, net):
+        """Buffers that drive a net, nearest first, and the net that feeds them."""
+        chain = []
+        for _ in range(len(self.instances) + 1):
+            name, _ = self.driver(net)
+            if name is None or not generate.BUFFER.fullmatch(self.instance(name).cell):
+                return chain, net
+            chain.append(name)
+            net = self.net(name, "A")
+        raise CriticalError(f"net {net} lies in a loop of buffers")
+
+    def gate_pins(self, instance):
+        """Clock pin and data pins of an evaluation gate, or None for any other cell."""
+        if instance.dml or self.sequential(instance) or len(self.outputs(instance)) != 1:
+            return None
+        clocks, data = [], []
+        for pin in self.inputs(instance):
+            reached = self.ports_only(self.net(instance.name, pin))
+            if reached is None:
+                data.append(pin)
+            elif CLOCK_PORT in reached:
+                clocks.append(pin)
+        if len(clocks) != 1 or not data:
+            return None
+        return clocks[0], data
+
     def spef_net(self, net):
         if net not in self.spef["nets"]:
             raise CriticalError(f"net {net} has no parasitics in the SPEF")
@@ -438,9 +501,9 @@ def path_steps(rows):
 
 
 class Circuit:
-    """One path and all that drives it: clock cones, side levels and loads."""
+    """One path and all that drives it: clock cones, side inputs and loads."""
 
-    def __init__(self, design, name, mode, kind, rows, launch=False, follow=False, branch=0):
+    def __init__(self, design, name, mode, kind, rows, launch=False, branch=0):
         if mode not in PORT_LEVELS:
             raise CriticalError(f"circuit {name}: unknown mode {mode}")
         self.design = design
@@ -449,11 +512,14 @@ class Circuit:
         self.kind = kind
         self.ports = PORT_LEVELS[mode]
         self.launch = launch
-        self.follow = follow
         self.branch = branch
         self.members = {}           # instance -> role
         self.through = {}           # instance -> (input pin, output pin) on the path or launch cone
-        self.sides = {}             # (instance, pin) -> ("level", 0|1) | ("follow", "CLK") | ("vector", None)
+        self.sides = {}             # (instance, pin) -> ("level", 0|1) | ("follow", (instance, pin), invert)
+                                    #                    | ("vector", None)
+        self.evaluating = {}        # side (instance, pin) -> its level while its source evaluates
+        self.net_levels = {}        # net driven by a side member -> its level while evaluating
+        self.watched = set()        # pins outside the circuit that a follow source reads
         self.vector = None          # launch register and its D pin
         self.launch_pin = None      # evaluation gate data pin fed by the launch cone
         self.rows = rows
@@ -490,6 +556,8 @@ class Circuit:
         role = self.members[name]
         added, open_pins = [], []
         for pin in self.design.inputs(instance):
+            if (name, pin) in self.sides:
+                continue
             net = self.design.net(name, pin)
             if self.wired(net):
                 continue
@@ -506,13 +574,10 @@ class Circuit:
             if self.constant(net):
                 self.sides[(name, pin)] = ("level", self.design.level(net, self.ports))
                 continue
-            if role == "clock":
-                raise CriticalError(f"circuit {self.name}: clock cell {name} has data on {pin}")
+            if role in ("clock", "side"):
+                raise CriticalError(f"circuit {self.name}: {role} cell {name} has data on {pin}")
             if self.design.sequential(instance):
                 raise CriticalError(f"circuit {self.name}: register {name} has no level for {pin}")
-            if instance.dml and self.follow:
-                self.sides[(name, pin)] = ("follow", "CLK")
-                continue
             if (self.launch and self.launch_pin is None and role == "path" and not instance.dml
                     and name in self.through and self.clocked(instance.pins[self.through[name][0]])):
                 self.launch_pin = (name, pin)
@@ -520,7 +585,7 @@ class Circuit:
                 continue
             open_pins.append(pin)
         if open_pins:
-            self._sensitise(name, open_pins)
+            added += self._sensitise(name, open_pins)
         return added
 
     def _launch_cone(self, net):
@@ -551,10 +616,11 @@ class Circuit:
         raise CriticalError(f"circuit {self.name}: launch cone does not end")
 
     def _sensitise(self, name, open_pins):
+        """Levels of a path cell's open inputs, then a source for each; return the members added."""
         instance = self.design.instance(name)
         if name in self.through and self.through[name][1] is not None:
-            output = self.through[name][1]
-            path_net = instance.pins[self.through[name][0]]
+            input_pin, output = self.through[name]
+            path_net = instance.pins[input_pin]
         else:
             raise CriticalError(f"circuit {self.name}: {name} is off the path but has open inputs")
         fixed, path_pins = {}, []
@@ -566,17 +632,127 @@ class Circuit:
                 continue
             elif self.sides.get((name, pin), (None,))[0] == "level":
                 fixed[pin] = self.sides[(name, pin)][1]
+            elif net in self.net_levels:
+                fixed[pin] = self.net_levels[net]
             elif self.design.ports_only(net) is not None:
                 fixed[pin] = self.design.level(net, {**self.ports, CLOCK_PORT: 1})
             else:
                 fixed[pin] = 0
-        levels, _ = sensitising(self.design.function(instance, output), path_pins, open_pins, fixed)
-        for pin, level in levels.items():
+        groups = {}
+        for pin in open_pins:
+            groups.setdefault(instance.pins[pin], []).append(pin)
+        free = [tuple(pins) for pins in groups.values()]
+        function = self.design.function(instance, output)
+        if instance.dml and input_pin == DML_CLOCK_PIN:
+            # Entered by CLK, the cell must evaluate away from its precharge level with the
+            # fewest inputs off theirs, which is the state that precharges soonest
+            rail = precharge_level(instance)
+            levels = evaluating(function, free, fixed, 1 - rail, 1 - rail)
+        else:
+            levels, _ = sensitising(function, path_pins, free, fixed)
+        added = []
+        for pins in free:
+            added += self._drive(name, pins, levels[pins[0]])
+        return added
+
+    def _drive(self, name, pins, level):
+        """Source of side inputs on one net that must reach level while the block evaluates."""
+        design = self.design
+        instance = design.instance(name)
+        net = instance.pins[pins[0]]
+        for pin in pins:
+            self.evaluating[(name, pin)] = level
+        chain, source = design.behind_buffers(net)
+        driver_name, _ = design.driver(source)
+        driver = design.instance(driver_name) if driver_name is not None else None
+        if self.mode != "dynamic" or driver is None:
+            return self._hold(name, pins, level)
+
+        # Evaluation gate: in the circuit, its data at the level that passes level through
+        gate = design.gate_pins(driver)
+        if gate is not None:
+            clock_pin, data_pins = gate
+            clock_net = driver.pins[clock_pin]
+            function = design.function(driver, design.outputs(driver)[0])
+            constants = {pin: design.level(driver.pins[pin], self.ports) for pin in design.inputs(driver)
+                         if pin != clock_pin and pin not in data_pins}
+            clock = [design.level(clock_net, {**self.ports, CLOCK_PORT: clk}) for clk in (0, 1)]
+            found = None
+            for data in itertools.product((0, 1), repeat=len(data_pins)):
+                values = dict(zip(data_pins, data))
+                phase = [evaluate(function, {**constants, **values, clock_pin: clock[clk]}) for clk in (0, 1)]
+                if phase[1] == level:
+                    found = (values, phase[0])
+                    break
+            if found is None:
+                raise CriticalError(f"circuit {self.name}: evaluation gate {driver_name} cannot give"
+                                    f" {level} to {name}")
+            values, precharge = found
+            if precharge == level:
+                return self._hold(name, pins, level)
+            added = self._chain(chain)
+            if self._add(driver_name, "side"):
+                added.append(driver_name)
+                for pin in data_pins:
+                    self.sides[(driver_name, pin)] = ("level", values[pin])
+            self.net_levels[net] = level
+            return added
+
+        # DML driver: follows the driver's own CLK pin, so it leaves its precharge level as that
+        # clock evaluates; the driver's clock leaf joins the circuit with its wires
+        if driver.dml:
+            rail = precharge_level(driver)
+            if rail == level:
+                return self._hold(name, pins, level)
+            clock_net = design.net(driver_name, DML_CLOCK_PIN)
+            if not self.clocked(clock_net):
+                raise CriticalError(f"circuit {self.name}: DML cell {driver_name} has no clock from {CLOCK_PORT}")
+            added = self._chain(chain)
+            clock_driver, _ = design.driver(clock_net)
+            if clock_driver is not None and self._add(clock_driver, "clock"):
+                added.append(clock_driver)
+            self.watched.add((driver_name, DML_CLOCK_PIN))
+            # The clock's level in precharge is the opposite of the output's, so the source inverts it
+            clock_precharge = design.level(clock_net, {**self.ports, CLOCK_PORT: 0})
+            invert = clock_precharge != rail
+            targets = [(chain[-1], "A")] if chain else [(name, pin) for pin in pins]
+            for target in targets:
+                self.sides[target] = ("follow", (driver_name, DML_CLOCK_PIN), invert)
+            if chain:
+                self.net_levels[net] = level
+            return added
+        return self._hold(name, pins, level)
+
+    def _hold(self, name, pins, level):
+        for pin in pins:
             self.sides[(name, pin)] = ("level", level)
+        return []
+
+    def _chain(self, chain):
+        added = []
+        for buffer in chain:
+            if self._add(buffer, "side"):
+                added.append(buffer)
+        return added
 
     # ----------------------------------------------------------------------
     # Levels along the path
     # ----------------------------------------------------------------------
+
+    def side_level(self, name, pin):
+        """Level of a member's input while the block evaluates, for the path's parity."""
+        instance = self.design.instance(name)
+        side = self.sides.get((name, pin))
+        if side is not None and side[0] == "level":
+            return side[1]
+        if (name, pin) in self.evaluating:
+            return self.evaluating[(name, pin)]
+        net = instance.pins[pin]
+        if net in self.net_levels:
+            return self.net_levels[net]
+        if self.design.ports_only(net) is not None:
+            return self.design.level(net, {**self.ports, CLOCK_PORT: 1})
+        return 0
 
     def parity(self, name):
         """1 if the instance's path output follows its path input, 0 if it inverts."""
@@ -585,16 +761,8 @@ class Circuit:
         if self.design.sequential(instance):
             return 0 if output_pin.endswith("_N") else 1
         path_net = instance.pins[input_pin]
-        values = {}
-        for pin in self.design.inputs(instance):
-            side = self.sides.get((name, pin))
-            if instance.pins[pin] == path_net:
-                continue
-            if side is not None and side[0] == "level":
-                values[pin] = side[1]
-            else:
-                values[pin] = self.design.level(instance.pins[pin], {**self.ports, CLOCK_PORT: 1}) \
-                    if self.design.ports_only(instance.pins[pin]) is not None else 0
+        values = {pin: self.side_level(name, pin) for pin in self.design.inputs(instance)
+                  if instance.pins[pin] != path_net}
         function = self.design.function(instance, output_pin)
         low = evaluate(function, {**values, **{pin: 0 for pin in self.design.inputs(instance)
                                                if instance.pins[pin] == path_net}})
@@ -678,8 +846,11 @@ class Writer:
                 if pin in instance.pins:
                     nets.append(instance.pins[pin])
         if any(design.instance(name).pins.get(pin) == CLOCK_PORT
-               for name in circuit.members for pin in design.inputs(design.instance(name))):
+               for name in circuit.members for pin in design.inputs(design.instance(name))) or any(
+               design.instance(name).pins.get(pin) == CLOCK_PORT for name, pin in circuit.watched):
             nets.append(CLOCK_PORT)
+        self.check_inputs(circuit, nets)
+        watched = set(circuit.watched)
         for net in nets:
             data = design.spef_net(net)
             mapping = {}
@@ -696,7 +867,9 @@ class Writer:
                     mapping[node] = pin_node(name, pin)
                     sinks.discard((name, pin))
                 else:
-                    load = f"{prefix}_load{next(counter)}"
+                    # A pin that a follow source reads keeps its own name
+                    load = pin_node(name, pin) if (name, pin) in watched else f"{prefix}_load{next(counter)}"
+                    watched.discard((name, pin))
                     mapping[node] = load
                     if name in design.instances:
                         cell = design.instance(name).cell
@@ -724,6 +897,9 @@ class Writer:
                     lines.append(f"c{prefix}_{next(counter)} {node_of(spef_node)} 0 {value:.6g}p")
             for first, second, value in data["res"]:
                 lines.append(f"r{prefix}_{next(counter)} {node_of(first)} {node_of(second)} {max(value, 1e-3):.6g}")
+        if watched:
+            missing = ", ".join(f"{name}/{pin}" for name, pin in sorted(watched))
+            raise CriticalError(f"circuit {circuit.name}: the SPEF does not connect {missing}, which a side follows")
         if CLOCK_PORT in nets:
             port = f"{prefix}_port_{safe(CLOCK_PORT)}"
             lines.append(self.instance_line(f"x{prefix}_clock_driver", DRIVER,
@@ -736,7 +912,11 @@ class Writer:
             if side[0] == "level":
                 lines.append(f"v{prefix}_{safe(name)}_{safe(pin)} {node} 0 {'{vdd}' if side[1] else 0}")
             elif side[0] == "follow":
-                lines.append(f"e{prefix}_{safe(name)}_{safe(pin)} {node} 0 {pin_node(name, side[1])} 0 1")
+                # An inverted copy is taken against the supply: VDD less the clock
+                (source, source_pin), invert = side[1], side[2]
+                reference, gain = (supply, -1) if invert else ("0", 1)
+                lines.append(f"e{prefix}_{safe(name)}_{safe(pin)} {node} {reference}"
+                             f" {pin_node(source, source_pin)} 0 {gain}")
             elif side[0] == "vector":
                 vector = node
             else:
@@ -751,6 +931,19 @@ class Writer:
             power = supply_dml if instance.dml else supply
             lines.append(self.instance_line(f"x{prefix}_{safe(name)}", instance.cell, pins, power))
         return lines
+
+    def check_inputs(self, circuit, nets):
+        """Every input of every member is wired or has one source."""
+        design = self.design
+        for name in circuit.members:
+            instance = design.instance(name)
+            for pin in design.inputs(instance):
+                net = instance.pins.get(pin)
+                wired = net is not None and net in nets
+                if (name, pin) in circuit.sides and wired:
+                    raise CriticalError(f"circuit {circuit.name}: {name}/{pin} is wired and has a source too")
+                if (name, pin) not in circuit.sides and not wired:
+                    raise CriticalError(f"circuit {circuit.name}: input {name}/{pin} is left floating")
 
     def instance_line(self, name, cell, pins, supply):
         nodes = []
@@ -778,19 +971,24 @@ def corner_parameter(values):
 
 
 def vector_source(circuit):
+    """Launch register D: holding, then evaluating and holding twice, the first pair as the warm-up."""
     holding, evaluating = circuit.vector_levels()
     level = {0: "0", 1: "{vdd}"}
-    if circuit.mode == "static":
-        # launched at (k - 0.5) periods: v0, then v1 at 1.5, v0 again at 2.5
-        first, second = level[holding], level[evaluating]
-        times = ["{1.0*period_static}", "{1.0*period_static+20p}", "{2.0*period_static}",
-                 "{2.0*period_static+20p}"]
-        return (f"pwl(0 {first} {times[0]} {first} {times[1]} {second} {times[2]} {second}"
-                f" {times[3]} {first})")
-    # launched at k periods: holding at 1, evaluating at 2, holding at 3
     first, second = level[holding], level[evaluating]
-    return (f"pwl(0 {first} {{1.75*period_dynamic}} {first} {{1.75*period_dynamic+20p}} {second}"
-            f" {{2.75*period_dynamic}} {second} {{2.75*period_dynamic+20p}} {first})")
+    if circuit.mode == "static":
+        # launched at (k - 0.5) periods; measured from 1.5 + WARM_UP
+        period, start = "period_static", 1.0
+    else:
+        # launched at k periods; measured from 2 + WARM_UP
+        period, start = "period_dynamic", 1.75
+    points = [f"0 {first}"]
+    value = first
+    for cycle in range(2 + WARM_UP):
+        moment = start + cycle
+        after = second if value == first else first
+        points.append(f"{{{moment:g}*{period}}} {value} {{{moment:g}*{period}+{EDGE_PS}p}} {after}")
+        value = after
+    return f"pwl({' '.join(points)})"
 
 
 # --------------------------------------------------------------------------
@@ -892,7 +1090,7 @@ def choose(reports, chosen_at=CORNERS[0]):
     for endpoint in sorted(by_endpoint):
         path = shortest(by_endpoint[endpoint], lambda item: item["slack"], f"hold paths to {endpoint}")
         name = "hold_" + safe(endpoint.split("/")[0])
-        chosen.append((name, "hold", "dynamic", path["pins"], {"follow": True}))
+        chosen.append((name, "hold", "dynamic", path["pins"], {}))
     return chosen
 
 
@@ -918,7 +1116,9 @@ def references(reports, circuit, options):
         if circuit.kind == "static":
             path = report["static"]["setup_path"]
             entry.update(arrival=path["arrival"], rising=path["pins"][-1]["rising"],
-                         endpoint=path["pins"][-1]["pin"], same=_pins(path) == [row["pin"] for row in circuit.rows])
+                         endpoint=path["pins"][-1]["pin"], same=_pins(path) == [row["pin"] for row in circuit.rows],
+                         stages=[{"pin": row["pin"], "time": row["time"], "rising": row["rising"]}
+                                 for row in path["pins"]])
         elif circuit.kind == "evaluate":
             endpoint = circuit.rows[-1]["pin"]
             path = _endpoint_path(report["evaluate"]["evaluate"], endpoint, "evaluate")
@@ -1002,7 +1202,7 @@ def build(design, reports):
         if kind == "launch":
             rows = launch_rows(design, options["pin"])
         circuit = Circuit(design, name, mode, kind, rows, launch=options.get("launch", False),
-                          follow=options.get("follow", False), branch=options.get("branch", 0))
+                          branch=options.get("branch", 0))
         if kind == "launch" and circuit.launch_pin != tuple(options["pin"].rsplit("/", 1)):
             raise CriticalError(f"launch circuit does not reach {options['pin']}")
         circuits.append((circuit, options))
@@ -1036,6 +1236,9 @@ def record(circuits, reports, supplies, clock_pin):
             entry.update(d=node(last), register_clock=node(register + "/CLK"), q=node(register + "/Q"))
         if circuit.kind == "static":
             entry["d_evaluating"] = circuit.path_parity() if circuit.vector_levels()[1] else 1 - circuit.path_parity()
+            entry["stages"] = [{"pin": row["pin"], "node": node(row["pin"]) if "/" in row["pin"]
+                                else f"{prefix}_port_{safe(row['pin'])}", "rising": row["rising"]}
+                               for row in circuit.rows]
         if circuit.kind == "precharge":
             name = options["node"].rsplit("/", 1)[0]
             kind = circuit.design.instance(name).dml
@@ -1058,7 +1261,7 @@ def record(circuits, reports, supplies, clock_pin):
 def stop_ns(periods):
     longest = 0.0
     for figures in periods.values():
-        longest = max(longest, 3.5 * figures["static"] + 2.0, 4.0 * figures["dynamic"] + 2.0)
+        longest = max(longest, (3.5 + WARM_UP) * figures["static"] + 2.0, (4.0 + WARM_UP) * figures["dynamic"] + 2.0)
     return round(longest, 3)
 
 
@@ -1090,6 +1293,9 @@ def deck_text(design, circuits, meta, folder=EXTRACTED):
         for key in ("clock", "d", "register_clock", "q", "node", "data", "first_dml"):
             if key in entry:
                 vectors.append(f"v({entry[key]})")
+        for stage in entry.get("stages", []):
+            if f"v({stage['node']})" not in vectors:
+                vectors.append(f"v({stage['node']})")
         vectors.append(entry["current"])
     lines += [".control",
               "set wr_singlescale",
@@ -1181,29 +1387,54 @@ def static_figures(entry, waves, vdd, period, corner):
     sta = entry["sta"][corner]
     clock = _column(waves, f"v({entry['clock']})")
     d = _column(waves, f"v({entry['d']})")
-    edges = clock_edges(times, clock, vdd, "rise", 4, f"{entry['name']}: static clock")
-    delays, errors = {}, 0
-    # The vector launches its evaluating level at edge 1 and its holding level at edge 2
-    for launch, capture, level in ((edges[1], edges[2], entry["d_evaluating"]),
-                                   (edges[2], edges[3], 1 - entry["d_evaluating"])):
+    edges = clock_edges(times, clock, vdd, "rise", 4 + WARM_UP, f"{entry['name']}: static clock")
+    delays, errors, launches = {}, 0, {}
+    # After the warm-up the vector launches its evaluating level at edge 1 and its holding level at edge 2
+    first = WARM_UP
+    for launch, capture, level in ((edges[first + 1], edges[first + 2], entry["d_evaluating"]),
+                                   (edges[first + 2], edges[first + 3], 1 - entry["d_evaluating"])):
         direction = "rise" if level else "fall"
         # D may settle after the next edge at the clock source, since the capture clock comes later
         arrival = _cross(times, d, 0.5 * vdd, direction, launch, launch + 1.9 * period, f"{entry['name']}: D")
         delays[direction] = arrival - launch
+        launches[direction] = launch
         held, _ = captured(times, entry, waves, vdd, capture, period, entry["name"])
         errors += held != level
     edge = "rise" if sta["rising"] else "fall"
     if edge not in delays:
         raise CriticalError(f"{entry['name']}: D never moves {edge} as STA's path does")
     return {"delay_ns": delays[edge] * 1e9, "other_ns": delays[other(edge)] * 1e9 if other(edge) in delays else None,
-            "sta_ns": sta["arrival"], "ratio": delays[edge] * 1e9 / sta["arrival"], "errors": errors}
+            "sta_ns": sta["arrival"], "ratio": delays[edge] * 1e9 / sta["arrival"], "errors": errors,
+            "stages": stages(entry, waves, vdd, period, corner, launches)}
+
+
+def stages(entry, waves, vdd, period, corner, launches):
+    """OpenSTA's arrival and the ngspice 50 % crossing at every pin of the static path."""
+    if not entry.get("stages"):
+        raise CriticalError(f"{entry['name']}: the deck probes no pin of the path")
+    times = _column(waves, "time")
+    last = "rise" if entry["stages"][-1]["rising"] else "fall"
+    launch = launches[last]
+    rows = {row["pin"]: row for row in entry["sta"][corner].get("stages", [])}
+    table = []
+    for stage in entry["stages"]:
+        direction = "rise" if stage["rising"] else "fall"
+        # The pins of the clock tree may cross a little before the source pin's own edge
+        moment = _cross(times, _column(waves, f"v({stage['node']})"), 0.5 * vdd, direction,
+                        launch - 0.25 * period, launch + 1.9 * period, f"{entry['name']}: {stage['pin']}")
+        spice = (moment - launch) * 1e9
+        row = rows.get(stage["pin"])
+        sta = row["time"] if row is not None and row["rising"] == stage["rising"] else None
+        table.append({"pin": stage["pin"], "edge": direction, "sta_ns": sta, "spice_ns": spice,
+                      "difference_ns": spice - sta if sta is not None else None})
+    return table
 
 
 def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def dynamic_edges(entry, waves, vdd, count=4):
+def dynamic_edges(entry, waves, vdd, count=4 + WARM_UP):
     times = _column(waves, "time")
     clock = _column(waves, f"v({entry['clock']})")
     rises = clock_edges(times, clock, vdd, "rise", count, f"{entry['name']}: clk")
@@ -1213,10 +1444,11 @@ def dynamic_edges(entry, waves, vdd, count=4):
 
 def evaluate_figures(entry, waves, vdd, period, corner):
     times, rises, falls = dynamic_edges(entry, waves, vdd)
+    rises, falls = rises[WARM_UP:], falls[WARM_UP:]
     sta = entry["sta"][corner]
     d = _column(waves, f"v({entry['d']})")
     edge = "rise" if sta["rising"] else "fall"
-    # cycle 3 evaluates after holding in cycle 2; cycle 4 holds after evaluating
+    # After the warm-up, cycle 3 evaluates after holding in cycle 2; cycle 4 holds after evaluating
     arrival = _cross(times, d, 0.5 * vdd, edge, rises[2], falls[2] + 0.5 * period, f"{entry['name']}: D")
     delay = arrival - rises[2] + sta["port_time"] * 1e-9
     errors = 0
@@ -1235,6 +1467,7 @@ def evaluate_figures(entry, waves, vdd, period, corner):
 
 def precharge_figures(entry, waves, vdd, period, corner):
     times, rises, falls = dynamic_edges(entry, waves, vdd)
+    rises, falls = rises[WARM_UP:], falls[WARM_UP:]
     sta = entry["sta"][corner]
     node = _column(waves, f"v({entry['node']})")
     rail = entry["precharge_rail"]
@@ -1259,6 +1492,7 @@ def precharge_figures(entry, waves, vdd, period, corner):
 
 def launch_figures(entry, waves, vdd, period, corner):
     times, rises, falls = dynamic_edges(entry, waves, vdd)
+    rises, falls = rises[WARM_UP:], falls[WARM_UP:]
     sta = entry["sta"][corner]
     data = _column(waves, f"v({entry['data']})")
     arrivals = []
@@ -1274,6 +1508,7 @@ def launch_figures(entry, waves, vdd, period, corner):
 
 def hold_figures(entry, waves, vdd, period, corner):
     times, rises, falls = dynamic_edges(entry, waves, vdd)
+    rises, falls = rises[WARM_UP:], falls[WARM_UP:]
     sta = entry["sta"][corner]
     d = _column(waves, f"v({entry['d']})")
     edge = "rise" if sta["rising"] else "fall"
@@ -1291,8 +1526,8 @@ KINDS = {"static": static_figures, "evaluate": evaluate_figures, "precharge": pr
          "launch": launch_figures, "hold": hold_figures}
 
 
-def figures(meta, waves, corner, vdd):
-    """'critical.NAME' figures and notes of one corner's run."""
+def figures(meta, waves, corner, vdd, table=None):
+    """'critical.NAME' figures and notes of one corner's run; table, if given, takes the static stages."""
     if corner not in meta["periods"]:
         raise CriticalError(f"the deck was written without corner {corner}")
     results = {}
@@ -1343,6 +1578,13 @@ def figures(meta, waves, corner, vdd):
         notes.append(f"critical: {corner} {name} margin {result['margin_ns']:.4f} ns against STA slack"
                      f" {result['sta_ns']:.4f} ns")
     notes.append(f"critical: {corner} least hold margin at {hold_name}, least lead over STA at {lead_name}")
+    for stage in static["stages"]:
+        sta = f"{stage['sta_ns']:.4f}" if stage["sta_ns"] is not None else "none"
+        difference = f"{stage['difference_ns']:+.4f}" if stage["difference_ns"] is not None else "none"
+        notes.append(f"critical: {corner} stage {stage['pin']} {stage['edge']} STA {sta} ns,"
+                     f" ngspice {stage['spice_ns']:.4f} ns, difference {difference} ns")
+    if table is not None:
+        table[corner] = static["stages"]
     for entry in meta["circuits"]:
         if entry["sta"][corner].get("same") is False:
             notes.append(f"critical: {corner} STA's worst path to {entry['name']} differs from the deck's")
@@ -1350,7 +1592,7 @@ def figures(meta, waves, corner, vdd):
 
 
 def post(folder=None, circuits=OUT / CIRCUITS):
-    """Figures of one signoff run, from the environment that signoff sets."""
+    """Figures of one signoff run, from the environment that signoff sets; the stages go beside circuits."""
     from tumol.bench import common
     folder = pathlib.Path(folder) if folder else common.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -1370,7 +1612,26 @@ def post(folder=None, circuits=OUT / CIRCUITS):
         waves = measure.read_waves(folder / WAVES)
     except MeasureError as error:
         raise CriticalError(str(error)) from None
-    return figures(meta, waves, corner, vdd)
+    table = {}
+    result = figures(meta, waves, corner, vdd, table)
+    write_stages(path.parent / STAGES, corner, table[corner])
+    return result
+
+
+def write_stages(path, corner, rows):
+    """Per-stage table of the static path, one corner at a time, kept beside the others."""
+    path = pathlib.Path(path)
+    found = {"generator": "block/critical.py post", "corners": {}}
+    if path.is_file():
+        try:
+            found = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise CriticalError(f"{path}: {error}") from None
+        if not isinstance(found, dict) or not isinstance(found.get("corners"), dict):
+            raise CriticalError(f"{path} is not a stage table of block/critical.py post")
+    found["corners"][corner] = rows
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(found, indent=1) + "\n")
 
 
 # --------------------------------------------------------------------------

@@ -184,7 +184,7 @@ def design(spef=CASES / "block.spef"):
 
 
 def hold_circuit(block, mode="dynamic"):
-    return critical.Circuit(block, "hold_cap_reg", mode, "hold", [{"pin": pin} for pin in HOLD_PINS], follow=True)
+    return critical.Circuit(block, "hold_cap_reg", mode, "hold", [{"pin": pin} for pin in HOLD_PINS])
 
 
 def deck(block, circuit):
@@ -221,11 +221,13 @@ def test_clock_cone_is_pulled_in_back_to_the_port():
     assert circuit.through["u_dml"] == ("CLK", "Y")
 
 
-@pytest.mark.parametrize("mode, fast", [("dynamic", 1), ("static", 0)])
-def test_constant_ports_and_sides_get_levels(mode, fast):
+# Entered by CLK, u_dml must evaluate high. C comes from a register, so it is held: low where A and B
+# are high, at the input precharge level where the low A and B already do it.
+@pytest.mark.parametrize("mode, fast, side", [("dynamic", 1, 0), ("static", 0, 1)])
+def test_constant_ports_and_sides_get_levels(mode, fast, side):
     circuit = hold_circuit(design(), mode)
     assert circuit.sides == {("u_dml", "A"): ("level", fast), ("u_dml", "B"): ("level", fast),
-                             ("u_dml", "C"): ("follow", "CLK"), ("u_dml", "D"): ("level", 1),
+                             ("u_dml", "C"): ("level", side), ("u_dml", "D"): ("level", 1),
                              ("g_nand", "B"): ("level", 1), ("g_nor", "B"): ("level", 1 - fast),
                              ("cap_reg", "RESET_B"): ("level", 1)}
 
@@ -242,7 +244,7 @@ def test_deck_holds_the_instances_in_port_order():
                  "xc0_clock_driver c0_port_clk clock_dynamic c0_vdd 0 sg13g2_buf_4",
                  "vc0_g_nand_B c0_g_nand_B 0 {vdd}",
                  "vc0_g_nor_B c0_g_nor_B 0 0",
-                 "ec0_u_dml_C c0_u_dml_C 0 c0_u_dml_CLK 0 1"):
+                 "vc0_u_dml_C c0_u_dml_C 0 0"):
         assert line in lines
     assert not any(line.startswith(("xc0_side_reg", "xc0_inv_fast")) for line in lines)
 
@@ -297,6 +299,190 @@ def test_off_circuit_sink_without_liberty_pin_fails(tmp_path, replacements, mess
     block = design(changed(tmp_path, "block.spef", *replacements))
     with pytest.raises(critical.CriticalError, match=message):
         deck(block, hold_circuit(block))
+
+
+# --------------------------------------------------------------------------
+# Side inputs as the block drives them
+# --------------------------------------------------------------------------
+
+# Path into u_oai21a_1_0 by B1 from its evaluation gate, with A1 from the Type B u_nand4b_1_0
+THROUGH_B1 = ["clk", "clock_a/A", "clock_a/X", "leaf_a_0/A", "leaf_a_0/X", "eval_a_0/B", "eval_a_0/X",
+              "u_oai21a_1_0/B1", "u_oai21a_1_0/Y", "cap_reg/D"]
+# Path through u_nand4b_1_0 into u_oai21a_1_0 by A1, with B1 from the Type A evaluation gate eval_a_0
+THROUGH_A1 = ["clk", "clock_b/A", "clock_b/Y", "leaf_b_0/A", "leaf_b_0/X", "eval_b_0/B", "eval_b_0/X",
+              "u_nand4b_1_0/A", "u_nand4b_1_0/Y", "u_oai21a_1_0/A1", "u_oai21a_1_0/Y"]
+
+
+def sides_design():
+    return critical.load_design(CASES / "sides.v", CASES / "sides.spef", LIBRARIES, EXTRACTED)
+
+
+def sides_circuit(pins, mode="dynamic", kind="precharge", block=None):
+    return critical.Circuit(block or sides_design(), "sides", mode, kind, [{"pin": pin} for pin in pins])
+
+
+def test_tie_cells_are_constants_of_their_level():
+    block = sides_design()
+    for net, level in (("one_0", 1), ("one_1", 1), ("zero_0", 0)):
+        assert block.ports_only(net) == frozenset()
+        assert block.level(net, critical.PORT_LEVELS["dynamic"]) == level
+
+
+def test_tie_driven_side_inputs_are_held_at_the_tie_level():
+    circuit = sides_circuit(THROUGH_A1)
+    assert circuit.sides[("u_nand4b_1_0", "C")] == ("level", 1)
+    assert circuit.sides[("u_nand4b_1_0", "D")] == ("level", 1)
+    assert circuit.sides[("u_oai21a_1_0", "A2")] == ("level", 0)
+    lines = sides_deck(circuit).splitlines()
+    for line in ("vc0_u_nand4b_1_0_C c0_u_nand4b_1_0_C 0 {vdd}", "vc0_u_nand4b_1_0_D c0_u_nand4b_1_0_D 0 {vdd}",
+                 "vc0_u_oai21a_1_0_A2 c0_u_oai21a_1_0_A2 0 0"):
+        assert line in lines
+    assert not any(line.startswith(("xc0_tie_", "xc0_eval_b_1 ")) for line in lines)
+
+
+def sides_deck(circuit):
+    meta = {"supplies": {TYP: 1.2, SLOW: 1.08},
+            "periods": {TYP: {"dynamic": 2.0, "static": 3.0}, SLOW: {"dynamic": 3.0, "static": 4.0}},
+            "circuits": [{"clock": "c0_port_clk", "current": "vc0_supply_dml#branch"}]}
+    return critical.deck_text(circuit.design, [(circuit, {})], meta, EXTRACTED)
+
+
+def test_side_input_from_an_evaluation_gate_has_the_gate_on_its_own_clock():
+    circuit = sides_circuit(THROUGH_A1)
+    # B1 must be high to pass A1; the AND gate is low in precharge, so it moves with the Type A clock
+    assert circuit.members["eval_a_0"] == "side"
+    assert circuit.sides[("eval_a_0", "A")] == ("level", 1)
+    assert ("u_oai21a_1_0", "B1") not in circuit.sides
+    assert circuit.members["leaf_a_0"] == "clock" and circuit.members["clock_a"] == "clock"
+    text = sides_deck(circuit)
+    lines = text.splitlines()
+    assert "xc0_eval_a_0 c0_eval_a_0_X c0_eval_a_0_A c0_eval_a_0_B c0_vdd 0 sg13g2_and2_1" in lines
+    assert "vc0_eval_a_0_A c0_eval_a_0_A 0 {vdd}" in lines
+    resistors = elements(text, "r")
+    assert wire(resistors, "c0_leaf_a_0_X", "c0_eval_a_0_B") == ["40"]
+    assert wire(resistors, "c0_eval_a_0_X", "c0_u_oai21a_1_0_B1") == ["60"]
+    assert wire(resistors, "c0_port_clk", "c0_clock_a_A") == ["11"]
+
+
+def test_side_input_at_its_precharge_level_stays_constant():
+    circuit = sides_circuit(THROUGH_A1)
+    # B of the NAND4 passes A when high, which is where its OR gate precharges too
+    assert circuit.sides[("u_nand4b_1_0", "B")] == ("level", 1)
+    assert "eval_b_1" not in circuit.members
+
+
+def test_side_input_from_a_dml_cell_follows_the_drivers_clock_inverted():
+    circuit = sides_circuit(THROUGH_B1, kind="evaluate")
+    # A1 must be high to pass B1; the Type B NAND4 is low in precharge, while its clock is high
+    assert circuit.sides[("u_oai21a_1_0", "A1")] == ("follow", ("u_nand4b_1_0", "CLK"), True)
+    assert "u_nand4b_1_0" not in circuit.members
+    assert circuit.members["leaf_b_0"] == "clock" and circuit.members["clock_b"] == "clock"
+    text = sides_deck(circuit)
+    assert "ec0_u_oai21a_1_0_A1 c0_u_oai21a_1_0_A1 c0_vdd c0_u_nand4b_1_0_CLK 0 -1" in text.splitlines()
+    # The follow source reads the driver's own CLK pin at the end of its wire, loaded by its pin
+    assert wire(elements(text, "r"), "c0_leaf_b_0_X", "c0_u_nand4b_1_0_CLK") == ["52"]
+    assert ("c0_u_nand4b_1_0_CLK", "0", "0.0016p") in elements(text, "c")
+
+
+def test_static_mode_holds_every_side_input():
+    circuit = sides_circuit(THROUGH_B1, mode="static", kind="static")
+    assert circuit.sides[("u_oai21a_1_0", "A1")] == ("level", 1)
+    assert not [name for name, role in circuit.members.items() if role == "side"]
+
+
+def test_side_input_left_floating_is_refused():
+    circuit = sides_circuit(THROUGH_A1)
+    del circuit.sides[("u_nand4b_1_0", "C")]
+    with pytest.raises(critical.CriticalError, match="input u_nand4b_1_0/C is left floating"):
+        sides_deck(circuit)
+
+
+def test_side_input_with_a_source_on_a_wired_pin_is_refused():
+    circuit = sides_circuit(THROUGH_A1)
+    circuit.sides[("u_oai21a_1_0", "B1")] = ("level", 1)
+    with pytest.raises(critical.CriticalError, match="u_oai21a_1_0/B1 is wired and has a source too"):
+        sides_deck(circuit)
+
+
+def test_follow_source_whose_pin_the_spef_lacks_is_refused(tmp_path):
+    spef = changed(tmp_path, "sides.spef", ("*I u_nand4b_1_0:CLK I *D tumol_nand4b_1\n", ""),
+                   ("3 leaf_b_0:X u_nand4b_1_0:CLK 52\n", ""), ("4 u_nand4b_1_0:CLK 0.001\n", ""))
+    block = critical.load_design(CASES / "sides.v", spef, LIBRARIES, EXTRACTED)
+    circuit = sides_circuit(THROUGH_B1, kind="evaluate", block=block)
+    with pytest.raises(critical.CriticalError, match="does not connect u_nand4b_1_0/CLK, which a side follows"):
+        sides_deck(circuit)
+
+
+# A Type B cell entered by CLK evaluates high with B1 low or with both tied A pins low; each order
+# of the inputs gives the state with the fewest pins off their precharge level
+@pytest.mark.parametrize("free", [[("A1", "A2"), "B1"], ["B1", ("A1", "A2")]], ids=["tied_first", "tied_last"])
+def test_evaluating_levels_move_the_fewest_inputs(free):
+    levels = critical.evaluating("!((A1|A2)&B1)", free, {}, 1, 1)
+    assert levels == {"A1": 1, "A2": 1, "B1": 0}
+
+
+@pytest.mark.parametrize("free", [["A1", "A2", "B1"], ["B1", "A2", "A1"]], ids=["forward", "reverse"])
+def test_evaluating_levels_in_both_orders_of_single_pins(free):
+    levels = critical.evaluating("!((A1&A2)|B1)", free, {}, 1, 1)
+    # One of A1 and A2 low and B1 low: two inputs move, never three; a tie keeps the first in order
+    low = "A1" if free[0] == "A1" else "A2"
+    assert levels == {"A1": 1, "A2": 1, "B1": 0, low: 0}
+
+
+def test_evaluating_levels_that_cannot_be_reached_fail():
+    with pytest.raises(critical.CriticalError, match="no levels of A give 1"):
+        critical.evaluating("A&B", ["A"], {"B": 0}, 1, 0)
+
+
+def test_tied_pins_take_one_level():
+    levels, _ = critical.sensitising("!((A1&A2)|B1)", ["B1"], [("A1", "A2")], {})
+    assert levels == {"A1": 0, "A2": 0}
+
+
+# --------------------------------------------------------------------------
+# Warm-up
+# --------------------------------------------------------------------------
+
+def vector_levels_at(source, period, moments):
+    """Levels of a deck's pwl vector at moments given in periods."""
+    words = source[len("pwl("):-1].split()
+    points = []
+    for time, level in zip(words[::2], words[1::2]):
+        match = re.fullmatch(r"\{([\d.]+)\*period_\w+(\+20p)?\}|0", time)
+        assert match, time
+        moment = 0.0 if time == "0" else float(match.group(1)) * period + (20e-3 if match.group(2) else 0.0)
+        points.append((moment, 1 if level == "{vdd}" else 0))
+    found = []
+    for moment in moments:
+        before = [level for time, level in points if time <= moment * period]
+        found.append(before[-1])
+    return found
+
+
+@pytest.mark.parametrize("mode", ["static", "dynamic"])
+def test_launch_register_toggles_a_full_cycle_before_the_measured_edges(mode):
+    circuit = sides_circuit(THROUGH_B1, mode=mode, kind="static" if mode == "static" else "evaluate")
+    circuit.vector = ("a_reg", "D")
+    source = critical.vector_source(circuit)
+    # The register takes D at (k + 0.5) periods in static mode and at k + 1 in dynamic mode
+    takes = [k + (0.5 if mode == "static" else 1.0) for k in range(3 + critical.WARM_UP)]
+    holding, evaluating = circuit.vector_levels()
+    expected = [holding] + [evaluating, holding] * (critical.WARM_UP // 2) + [evaluating, holding]
+    assert vector_levels_at(source, 2.0, takes) == expected
+
+
+def test_first_measured_edge_follows_the_warm_up():
+    waves = base_waves()
+    # D settles 0.1 ns later in the warm-up than in the measured cycle
+    waves["v(s_d)"] = steps(0, 3.6, 5.4, WARM + 3.5, WARM + 5.4)
+    assert run(static_entry(), waves)["delay_ns"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_stop_time_covers_the_warm_up():
+    periods = {TYP: {"dynamic": 2.0, "static": 3.0}}
+    assert critical.stop_ns(periods) == pytest.approx((3.5 + critical.WARM_UP) * 3.0 + 2.0)
+    periods = {TYP: {"dynamic": 3.0, "static": 3.0}}
+    assert critical.stop_ns(periods) == pytest.approx((4.0 + critical.WARM_UP) * 3.0 + 2.0)
 
 
 # --------------------------------------------------------------------------
@@ -374,16 +560,18 @@ def test_choose_picks_the_worst_needs_and_the_shortest_holds(order):
     assert chosen["launch_2"][3] == {"launch": True, "pin": "eval_b/B", "branch": 1}
     assert pins["hold_reg_a"] == ["clk", "u_a/CLK", "u_a/Y", "reg_a/D"]
     assert pins["hold_reg_b"] == ["clk", "u_b/CLK", "u_b/Y", "reg_b/D"]
-    assert chosen["hold_reg_a"][3] == {"follow": True}
+    assert chosen["hold_reg_a"][3] == {}
 
 
 # --------------------------------------------------------------------------
 # Figures of a run
 # --------------------------------------------------------------------------
 
-# Waves on a 1 ps grid; a clock period of 2 ns in both modes, clk rising at odd and falling at even ns
-TIMES = [index * 1e-12 for index in range(10001)]
+# Waves on a 1 ps grid; a clock period of 2 ns in both modes, clk rising at odd and falling at even ns.
+# The warm-up takes the first WARM ns, and each data wave repeats its moves after it.
+TIMES = [index * 1e-12 for index in range(14001)]
 PERIOD = 2.0
+WARM = critical.WARM_UP * PERIOD
 
 
 def pwl(*points):
@@ -411,7 +599,18 @@ def steps(first, *moments):
     return pwl(*points)
 
 
-def node_wave(rail=1, evaluates=5.5, start=6.3, reached=1.0):
+def twice(first, *moments):
+    """Logic wave that makes its moves once in the warm-up and again after it."""
+    return steps(first, *moments, *[moment + WARM for moment in moments])
+
+
+def clock(first, *moments):
+    """Clock wave that repeats its cycle every PERIOD up to the end of the run."""
+    shifted = [moment + PERIOD * cycle for cycle in range(7) for moment in moments]
+    return steps(first, *[moment for moment in shifted if moment < TIMES[-1] * 1e9])
+
+
+def node_wave(rail=1, evaluates=5.5 + WARM, start=6.3 + WARM, reached=1.0):
     """Precharge node that evaluates away from its rail, then climbs back over 200 ps from start."""
     def level(share):
         return share if rail else 1 - share
@@ -423,22 +622,24 @@ def node_wave(rail=1, evaluates=5.5, start=6.3, reached=1.0):
 def clean_waves():
     return {
         "time":       TIMES,
-        "v(clk)":     steps(0, 1, 2, 3, 4, 5, 6, 7, 8, 9),
-        "v(s_d)":     steps(0, 3.5, 5.4),
-        "v(s_rclk)":  steps(0, 1.1, 2.1, 3.1, 4.1, 5.1, 6.1, 7.1, 8.1),
-        "v(s_q)":     steps(0, 5.2, 7.2),
-        "v(e_d)":     steps(0, 5.6, 6.5),
-        "v(e_rclk)":  steps(0, 4.2, 5, 6.2, 7, 8.2, 9),
-        "v(e_q)":     steps(0, 6.3, 8.3),
+        "v(clk)":     clock(0, 1, 2),
+        "v(s_d)":     twice(0, 3.5, 5.4),
+        "v(s_rclk)":  clock(0, 1.1, 2.1),
+        "v(s_q)":     twice(0, 5.2, 7.2),
+        "v(s_a)":     twice(0, 3.2, 5.2),
+        "v(s_b)":     twice(1, 3.3, 5.25),
+        "v(e_d)":     twice(0, 5.6, 6.5),
+        "v(e_rclk)":  clock(0, 4.2 - PERIOD, 5 - PERIOD),
+        "v(e_q)":     twice(0, 6.3, 8.3),
         "v(e_first)": steps(0),
         "v(p_node)":  node_wave(),
         "p_current":  [-1e-5] * len(TIMES),
-        "v(l1_data)": steps(0, 4.7, 6.6),
-        "v(l2_data)": steps(0, 4.5, 6.8),
-        "v(h_rclk)":  steps(0, 2.44, 3, 4.44, 5, 6.44, 7, 8.44, 9),
+        "v(l1_data)": twice(0, 4.7, 6.6),
+        "v(l2_data)": twice(0, 4.5, 6.8),
+        "v(h_rclk)":  clock(0, 2.44, 3),
         "v(h_q)":     steps(1),
-        "v(ha_d)":    steps(1, 4.5, 5.5, 6.5, 7.5),
-        "v(hb_d)":    steps(1, 4.55, 5.5, 6.55, 7.5),
+        "v(ha_d)":    twice(1, 4.5, 5.5, 6.5, 7.5),
+        "v(hb_d)":    twice(1, 4.55, 5.5, 6.55, 7.5),
     }
 
 
@@ -446,10 +647,15 @@ def base_waves():
     return dict(clean_waves())
 
 
+STAGES = [("reg_s/Q", "s_a", True, 0.18), ("g_x/Y", "s_b", False, 0.33), ("reg_a/D", "s_d", True, 0.45)]
+
+
 def static_entry():
     return {"name": "static", "kind": "static", "mode": "static", "clock": "clk", "d": "s_d",
             "register_clock": "s_rclk", "q": "s_q", "d_evaluating": 1,
-            "sta": {TYP: {"arrival": 0.45, "rising": True}}}
+            "stages": [{"pin": pin, "node": node, "rising": rising} for pin, node, rising, _ in STAGES],
+            "sta": {TYP: {"arrival": 0.45, "rising": True,
+                          "stages": [{"pin": pin, "time": time, "rising": rising} for pin, _, rising, time in STAGES]}}}
 
 
 def evaluate_entry():
@@ -511,7 +717,7 @@ def test_sooner_d_gets_the_smaller_hold_margin():
 @pytest.mark.parametrize("moves", [(4.5, 6.7), (4.7, 6.5)], ids=["first_sooner", "second_sooner"])
 def test_hold_margin_is_the_lesser_of_both_cycles(moves):
     waves = base_waves()
-    waves["v(ha_d)"] = steps(1, moves[0], 5.5, moves[1], 7.5)
+    waves["v(ha_d)"] = steps(1, 4.5, 5.5, 6.5, 7.5, *[moment + WARM for moment in (moves[0], 5.5, moves[1], 7.5)])
     assert run(hold_entry(), waves)["margin_ns"] == pytest.approx(0.05, abs=1e-6)
 
 
@@ -543,19 +749,25 @@ def test_missing_column_fails():
 
 # Each case: entry, column, wave through its crossing at t (ns), window edge (ns), and the side the
 # window lies on: +1 if it opens at the edge, -1 if it closes there
+W = WARM
 WINDOWS = {
-    "static_opens":        (static_entry, "v(s_d)", lambda t: steps(0, t, 5.4), 3.0, 1),
-    "static_closes":       (static_entry, "v(s_d)", lambda t: steps(0, t, 7.5), 3.0 + 1.9 * PERIOD, -1),
-    "evaluate_opens":      (evaluate_entry, "v(e_d)", lambda t: steps(0, t, 6.5), 5.0, 1),
-    "evaluate_closes":     (evaluate_entry, "v(e_d)", lambda t: steps(0, t, 7.5), 7.0, -1),
-    "precharge_opens":     (precharge_entry, "v(p_node)", lambda t: node_wave(evaluates=t), 5.0, 1),
-    "precharge_evaluates": (precharge_entry, "v(p_node)", lambda t: node_wave(evaluates=t, start=7.3), 7.0, -1),
-    "precharge_closes":    (precharge_entry, "v(p_node)", lambda t: node_wave(start=t - 0.18), 8.0, -1),
-    "launch_opens":        (launch_entry, "v(l1_data)", lambda t: steps(0, 4.7, t), 6.0, 1),
-    "launch_closes":       (launch_entry, "v(l1_data)", lambda t: steps(0, 4.7, t), 8.0, -1),
-    "hold_opens":          (hold_entry, "v(ha_d)", lambda t: steps(1, 4.5, 5.5, t), 6.0, 1),
-    "hold_closes":         (hold_entry, "v(ha_d)", lambda t: steps(1, 4.5, 5.5, t), 8.0, -1),
-    "hold_clock_closes":   (hold_entry, "v(h_rclk)", lambda t: steps(0, 2.44, 3, 4.44, 5, t), 8.0, -1),
+    "static_opens":        (static_entry, "v(s_d)", lambda t: steps(0, 3.5, 5.4, t, W + 5.4), W + 3.0, 1),
+    "static_closes":       (static_entry, "v(s_d)", lambda t: steps(0, 3.5, 5.4, t, W + 7.5),
+                            W + 3.0 + 1.9 * PERIOD, -1),
+    "evaluate_opens":      (evaluate_entry, "v(e_d)", lambda t: steps(0, 5.6, 6.5, t, W + 6.5), W + 5.0, 1),
+    "evaluate_closes":     (evaluate_entry, "v(e_d)", lambda t: steps(0, 5.6, 6.5, t, W + 7.5), W + 7.0, -1),
+    "precharge_opens":     (precharge_entry, "v(p_node)", lambda t: node_wave(evaluates=t), W + 5.0, 1),
+    "precharge_evaluates": (precharge_entry, "v(p_node)", lambda t: node_wave(evaluates=t, start=W + 7.3),
+                            W + 7.0, -1),
+    "precharge_closes":    (precharge_entry, "v(p_node)", lambda t: node_wave(start=t - 0.18), W + 8.0, -1),
+    "launch_opens":        (launch_entry, "v(l1_data)", lambda t: steps(0, 4.7, 6.6, W + 4.7, t), W + 6.0, 1),
+    "launch_closes":       (launch_entry, "v(l1_data)", lambda t: steps(0, 4.7, 6.6, W + 4.7, t), W + 8.0, -1),
+    "hold_opens":          (hold_entry, "v(ha_d)", lambda t: steps(1, 4.5, 5.5, 6.5, 7.5, W + 4.5, W + 5.5, t),
+                            W + 6.0, 1),
+    "hold_closes":         (hold_entry, "v(ha_d)", lambda t: steps(1, 4.5, 5.5, 6.5, 7.5, W + 4.5, W + 5.5, t),
+                            W + 8.0, -1),
+    "hold_clock_closes":   (hold_entry, "v(h_rclk)",
+                            lambda t: steps(0, 2.44, 3, 4.44, 5, 6.44, 7, 8.44, 9, W + 4.44, W + 5, t), W + 8.0, -1),
 }
 
 
@@ -574,6 +786,57 @@ def test_crossing_one_picosecond_outside_the_window_fails(case):
     waves[column] = wave(edge - side * 0.001)
     with pytest.raises(critical.CriticalError, match=f"^{entry()['name']}: "):
         run(entry(), waves)
+
+
+# --------------------------------------------------------------------------
+# Stages of the static path
+# --------------------------------------------------------------------------
+
+def test_stage_table_sets_each_crossing_beside_opensta():
+    table = run(static_entry(), base_waves())["stages"]
+    assert [(row["pin"], row["edge"]) for row in table] == [("reg_s/Q", "rise"), ("g_x/Y", "fall"),
+                                                            ("reg_a/D", "rise")]
+    for row, spice, sta in zip(table, (0.2, 0.3, 0.5), (0.18, 0.33, 0.45)):
+        assert row["spice_ns"] == pytest.approx(spice, abs=1e-6)
+        assert row["sta_ns"] == sta
+        assert row["difference_ns"] == pytest.approx(spice - sta, abs=1e-6)
+
+
+def test_stage_that_sta_times_on_the_other_edge_has_no_difference():
+    entry = static_entry()
+    entry["sta"][TYP]["stages"][1]["rising"] = True
+    row = run(entry, base_waves())["stages"][1]
+    assert row["sta_ns"] is None and row["difference_ns"] is None
+
+
+def test_stage_without_its_crossing_fails():
+    waves = base_waves()
+    waves["v(s_b)"] = steps(1)
+    with pytest.raises(critical.CriticalError, match="^static: g_x/Y: no fall through"):
+        run(static_entry(), waves)
+
+
+def test_static_entry_without_stages_fails():
+    entry = static_entry()
+    del entry["stages"]
+    with pytest.raises(critical.CriticalError, match="probes no pin of the path"):
+        run(entry, base_waves())
+
+
+def test_stage_table_joins_the_other_corner(tmp_path):
+    path = tmp_path / critical.STAGES
+    critical.write_stages(path, SLOW, [{"pin": "a"}])
+    critical.write_stages(path, TYP, [{"pin": "b"}])
+    critical.write_stages(path, SLOW, [{"pin": "c"}])
+    assert json.loads(path.read_text())["corners"] == {SLOW: [{"pin": "c"}], TYP: [{"pin": "b"}]}
+
+
+@pytest.mark.parametrize("text", ["{corners", "[]", '{"corners": []}'], ids=["not_json", "list", "no_table"])
+def test_garbled_stage_table_fails(tmp_path, text):
+    path = tmp_path / critical.STAGES
+    path.write_text(text)
+    with pytest.raises(critical.CriticalError, match=str(path)):
+        critical.write_stages(path, TYP, [])
 
 
 # --------------------------------------------------------------------------
@@ -617,8 +880,11 @@ def signoff(monkeypatch):
 
 
 def test_post_reads_a_clean_run(tmp_path, signoff):
-    values, _ = critical.post(tmp_path, write_run(tmp_path, base_waves()))
+    values, notes = critical.post(tmp_path, write_run(tmp_path, base_waves()))
     assert dict(values)["hold_margin_ns"] == pytest.approx(0.05, abs=1e-6)
+    table = json.loads((tmp_path / critical.STAGES).read_text())["corners"][TYP]
+    assert [row["pin"] for row in table] == ["reg_s/Q", "g_x/Y", "reg_a/D"]
+    assert f"critical: {TYP} stage g_x/Y fall STA 0.3300 ns, ngspice 0.3000 ns, difference -0.0300 ns" in notes
 
 
 def test_post_refuses_a_nan_in_the_waves(tmp_path, signoff):

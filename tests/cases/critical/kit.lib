@@ -78,4 +78,44 @@ library (critical_kit) {
       function : "IQN";
     }
   }
+  cell (sg13g2_and2_1) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0027;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0028;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A&B)";
+    }
+  }
+  cell (sg13g2_or2_1) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0029;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0030;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A|B)";
+    }
+  }
+  cell (sg13g2_tiehi) {
+    pin (L_HI) {
+      direction : "output";
+      function : "1";
+    }
+  }
+  cell (sg13g2_tielo) {
+    pin (L_LO) {
+      direction : "output";
+      function : "0";
+    }
+  }
 }

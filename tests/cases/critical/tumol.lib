@@ -28,4 +28,26 @@ library (critical_tumol) {
       function : "!(A&B&C&D)";
     }
   }
+  cell (tumol_oai21a_1) {
+    pin (A1) {
+      direction : input;
+      capacitance : 0.0017;
+    }
+    pin (A2) {
+      direction : input;
+      capacitance : 0.0018;
+    }
+    pin (B1) {
+      direction : input;
+      capacitance : 0.0019;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0016;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!((A1|A2)&B1)";
+    }
+  }
 }
