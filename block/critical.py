@@ -40,16 +40,13 @@ CLOCK_PORT = "clk"
 PORT_LEVELS = {"static": {"fast": 0, "rst_n": 1}, "dynamic": {"fast": 1, "rst_n": 1}}
 DRIVER = "sg13g2_buf_4"
 SUPPLIES = ("VDD", "VSS")
+DML_CLOCK_PIN = "CLK"
 
 EDGE_PS = 20                # ideal clock and vector edges
 STEP_PS = 10                # largest time step
 SETTLE_NS = 1.0             # after the last measured edge
 COMPLETE = 0.10             # share of VDD from the precharge rail
 WARM_UP = 2                 # clock cycles of one full toggle ahead of the measured ones
-
-
-
-DML_CLOCK_PIN = "CLK"
 
 
 class CriticalError(ValueError):

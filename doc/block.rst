@@ -476,18 +476,53 @@ each clock pin back to the port clk. The port is driven by sg13g2_buf_4 from
 an ideal edge, as the SDC's driving cell, and fast and rst_n are held at their
 levels. Each net driven inside the circuit carries its resistors and
 capacitances from the block's SPEF, with coupling capacitances grounded, and
-a sink outside the circuit is its Liberty pin capacitance. Side inputs are
-held at levels that let the path through, found from each cell's Liberty
-function. On a DML cell these levels are always legal once the path input has
-released. In a hold circuit every data input of the DML cell follows its own
-CLK pin, so that it evaluates and releases with CLK, the state of the CLK arc
-that hold reads.
+a sink outside the circuit is its Liberty pin capacitance.
 
-The launch register's D carries a vector. In the evaluate circuit the gate
-holds its DML input at the precharge level in cycle 2, lets it evaluate in
-cycle 3 and holds it again in cycle 4, so that cycle 3 is a clean evaluate
-edge and cycle 4 a mismatch-then-match pair of the address bit (design review
-finding 1). The static circuit launches one rising and one falling edge. The
+Each side input is first given the level that lets the path through, found
+from its cell's Liberty function. Pins on one net take one level. A DML cell
+that the path enters by CLK (the hold circuits) takes the levels that make it
+evaluate with the fewest input pins off their precharge level, because that
+state precharges soonest. Each side input is then driven as the block drives
+it in that mode, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Side input fed by
+     - Stimulus in the deck
+   * - a constant port or a tie cell (sg13g2_tiehi, sg13g2_tielo)
+     - a source at the port's level or the tie cell's (VDD or 0)
+   * - an evaluation gate, where the level differs from the gate's output
+       in precharge
+     - the gate itself, with its data pin held at the level that gives the
+       side level while the gate evaluates, and its CLK pin on its own leaf
+       of the DML clock tree, which joins the circuit with its wires
+   * - a DML cell, where the level differs from the cell's precharge level
+     - a source that follows the driving cell's own CLK pin, inverted, so it
+       sits at the precharge level while that clock precharges and at the side
+       level while it evaluates; the driver's clock leaf joins the circuit
+   * - an evaluation gate or a DML cell whose precharge level is the side
+       level, a register, or any other cell
+     - a source at the side level
+   * - any source, in static mode
+     - a source at the side level
+
+Buffers that the flow put between a source and the side input join the
+circuit. The deck is refused when an input of any cell in a circuit is
+neither wired nor driven by a source.
+
+The launch register's D carries a vector. Every circuit first runs two clock
+cycles of warm-up, in which the vector makes the same evaluating and holding
+pair as the measured cycles, so that the registers and the path start from a
+settled state. After the warm-up, in the evaluate circuit the gate holds its
+DML input at the precharge level in cycle 2, lets it evaluate in cycle 3 and
+holds it again in cycle 4, so that cycle 3 is a clean evaluate edge and cycle
+4 a mismatch-then-match pair of the address bit (design review finding 1).
+The static circuit launches one rising and one falling edge. It probes every
+pin of its path, and the bench writes block/build/critical/stages.json with
+OpenSTA's arrival, the ngspice 50 % crossing and their difference at each pin,
+per corner. The
 clocks run at each corner's period at 50 % and at the static period that
 closes. The bench prints the figures below, each against OpenSTA on the same
 path at the same corner, with times counted from the clk edge that starts the
