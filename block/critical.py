@@ -290,10 +290,11 @@ def evaluate(function, values):
     return result
 
 
-def sensitising(function, path_pins, free, fixed):
+def sensitising(function, path_pins, free, fixed, invert=None):
     """Levels of the free pins under which the output follows the path pins; the first such in order.
 
-    A free entry may be a tuple of pins on one net, which take one level.
+    A free entry may be a tuple of pins on one net, which take one level. With
+    invert given, only levels under which the output has that sense count.
     """
     groups = [entry if isinstance(entry, tuple) else (entry,) for entry in free]
     for levels in itertools.product((0, 1), repeat=len(groups)):
@@ -302,9 +303,10 @@ def sensitising(function, path_pins, free, fixed):
             values.update({pin: level for pin in group})
         low = evaluate(function, {**values, **{pin: 0 for pin in path_pins}})
         high = evaluate(function, {**values, **{pin: 1 for pin in path_pins}})
-        if low != high:
+        if low != high and (invert is None or (high < low) == invert):
             return {pin: values[pin] for group in groups for pin in group}, high < low
-    raise CriticalError(f"function '{function}': no levels let {', '.join(path_pins)} through")
+    sense = "" if invert is None else (" inverted" if invert else " unchanged")
+    raise CriticalError(f"function '{function}': no levels let {', '.join(path_pins)} through{sense}")
 
 
 def evaluating(function, free, fixed, target, rest):
@@ -512,11 +514,9 @@ class Circuit:
         self.branch = branch
         self.members = {}           # instance -> role
         self.through = {}           # instance -> (input pin, output pin) on the path or launch cone
-        self.sides = {}             # (instance, pin) -> ("level", 0|1) | ("follow", (instance, pin), invert)
-                                    #                    | ("vector", None)
+        self.sides = {}             # (instance, pin) -> ("level", 0|1) | ("vector", None)
         self.evaluating = {}        # side (instance, pin) -> its level while its source evaluates
         self.net_levels = {}        # net driven by a side member -> its level while evaluating
-        self.watched = set()        # pins outside the circuit that a follow source reads
         self.vector = None          # launch register and its D pin
         self.launch_pin = None      # evaluation gate data pin fed by the launch cone
         self.rows = rows
@@ -615,7 +615,10 @@ class Circuit:
     def _sensitise(self, name, open_pins):
         """Levels of a path cell's open inputs, then a source for each; return the members added."""
         instance = self.design.instance(name)
-        if name in self.through and self.through[name][1] is not None:
+        if self.members[name] == "driver":
+            input_pin, output = DML_CLOCK_PIN, self.design.outputs(instance)[0]
+            path_net = instance.pins[input_pin]
+        elif name in self.through and self.through[name][1] is not None:
             input_pin, output = self.through[name]
             path_net = instance.pins[input_pin]
         else:
@@ -641,16 +644,25 @@ class Circuit:
         free = [tuple(pins) for pins in groups.values()]
         function = self.design.function(instance, output)
         if instance.dml and input_pin == DML_CLOCK_PIN:
-            # Entered by CLK, the cell must evaluate away from its precharge level with the
-            # fewest inputs off theirs, which is the state that precharges soonest
+            # Entered by CLK, or driving a side input, the cell must evaluate away from its
+            # precharge level with the fewest inputs off theirs, which precharges soonest
             rail = precharge_level(instance)
             levels = evaluating(function, free, fixed, 1 - rail, 1 - rail)
         else:
-            levels, _ = sensitising(function, path_pins, free, fixed)
+            levels, _ = sensitising(function, path_pins, free, fixed, self.sense(name))
         added = []
         for pins in free:
             added += self._drive(name, pins, levels[pins[0]])
         return added
+
+    def sense(self, name):
+        """Whether STA's path inverts through a cell, from its rows' edges; None where they give none."""
+        input_pin, output_pin = self.through[name]
+        edges = {row["pin"]: row.get("rising") for row in self.rows}
+        before, after = edges.get(f"{name}/{input_pin}"), edges.get(f"{name}/{output_pin}")
+        if before is None or after is None:
+            return None
+        return before != after
 
     def _drive(self, name, pins, level):
         """Source of side inputs on one net that must reach level while the block evaluates."""
@@ -695,28 +707,17 @@ class Circuit:
             self.net_levels[net] = level
             return added
 
-        # DML driver: follows the driver's own CLK pin, so it leaves its precharge level as that
-        # clock evaluates; the driver's clock leaf joins the circuit with its wires
+        # DML driver: in the circuit, evaluating towards level, so that it releases the side input
+        # when its own network is off. A hold circuit holds a kit gate's side input instead,
+        # because a precharging side can only block the path, and D's earliest move is wanted.
         if driver.dml:
             rail = precharge_level(driver)
-            if rail == level:
+            if rail == level or (self.kind == "hold" and not instance.dml):
                 return self._hold(name, pins, level)
-            clock_net = design.net(driver_name, DML_CLOCK_PIN)
-            if not self.clocked(clock_net):
-                raise CriticalError(f"circuit {self.name}: DML cell {driver_name} has no clock from {CLOCK_PORT}")
             added = self._chain(chain)
-            clock_driver, _ = design.driver(clock_net)
-            if clock_driver is not None and self._add(clock_driver, "clock"):
-                added.append(clock_driver)
-            self.watched.add((driver_name, DML_CLOCK_PIN))
-            # The clock's level in precharge is the opposite of the output's, so the source inverts it
-            clock_precharge = design.level(clock_net, {**self.ports, CLOCK_PORT: 0})
-            invert = clock_precharge != rail
-            targets = [(chain[-1], "A")] if chain else [(name, pin) for pin in pins]
-            for target in targets:
-                self.sides[target] = ("follow", (driver_name, DML_CLOCK_PIN), invert)
-            if chain:
-                self.net_levels[net] = level
+            if self._add(driver_name, "driver"):
+                added.append(driver_name)
+            self.net_levels[net] = level
             return added
         return self._hold(name, pins, level)
 
@@ -843,11 +844,9 @@ class Writer:
                 if pin in instance.pins:
                     nets.append(instance.pins[pin])
         if any(design.instance(name).pins.get(pin) == CLOCK_PORT
-               for name in circuit.members for pin in design.inputs(design.instance(name))) or any(
-               design.instance(name).pins.get(pin) == CLOCK_PORT for name, pin in circuit.watched):
+               for name in circuit.members for pin in design.inputs(design.instance(name))):
             nets.append(CLOCK_PORT)
         self.check_inputs(circuit, nets)
-        watched = set(circuit.watched)
         for net in nets:
             data = design.spef_net(net)
             mapping = {}
@@ -864,9 +863,7 @@ class Writer:
                     mapping[node] = pin_node(name, pin)
                     sinks.discard((name, pin))
                 else:
-                    # A pin that a follow source reads keeps its own name
-                    load = pin_node(name, pin) if (name, pin) in watched else f"{prefix}_load{next(counter)}"
-                    watched.discard((name, pin))
+                    load = f"{prefix}_load{next(counter)}"
                     mapping[node] = load
                     if name in design.instances:
                         cell = design.instance(name).cell
@@ -894,9 +891,6 @@ class Writer:
                     lines.append(f"c{prefix}_{next(counter)} {node_of(spef_node)} 0 {value:.6g}p")
             for first, second, value in data["res"]:
                 lines.append(f"r{prefix}_{next(counter)} {node_of(first)} {node_of(second)} {max(value, 1e-3):.6g}")
-        if watched:
-            missing = ", ".join(f"{name}/{pin}" for name, pin in sorted(watched))
-            raise CriticalError(f"circuit {circuit.name}: the SPEF does not connect {missing}, which a side follows")
         if CLOCK_PORT in nets:
             port = f"{prefix}_port_{safe(CLOCK_PORT)}"
             lines.append(self.instance_line(f"x{prefix}_clock_driver", DRIVER,
@@ -908,12 +902,6 @@ class Writer:
             node = pin_node(name, pin)
             if side[0] == "level":
                 lines.append(f"v{prefix}_{safe(name)}_{safe(pin)} {node} 0 {'{vdd}' if side[1] else 0}")
-            elif side[0] == "follow":
-                # An inverted copy is taken against the supply: VDD less the clock
-                (source, source_pin), invert = side[1], side[2]
-                reference, gain = (supply, -1) if invert else ("0", 1)
-                lines.append(f"e{prefix}_{safe(name)}_{safe(pin)} {node} {reference}"
-                             f" {pin_node(source, source_pin)} 0 {gain}")
             elif side[0] == "vector":
                 vector = node
             else:

@@ -537,10 +537,12 @@ capacitances from the block's SPEF, with coupling capacitances grounded, and
 a sink outside the circuit is its Liberty pin capacitance.
 
 Each side input is first given the level that lets the path through, found
-from its cell's Liberty function. Pins on one net take one level. A DML cell
-that the path enters by CLK (the hold circuits) takes the levels that make it
-evaluate with the fewest input pins off their precharge level, because that
-state precharges soonest. Each side input is then driven as the block drives
+from its cell's Liberty function. Where a cell can pass the path both ways (an
+XNOR2), the level that gives the edge of OpenSTA's path is taken. Pins on one
+net take one level. A DML cell that the path enters by CLK (the hold circuits)
+or that drives a side input takes the levels that make it evaluate with the
+fewest input pins off their precharge level, because that state precharges
+soonest. Each side input is then driven as the block drives
 it in that mode, as the following table gives.
 
 .. list-table::
@@ -557,9 +559,12 @@ it in that mode, as the following table gives.
        side level while the gate evaluates, and its CLK pin on its own leaf
        of the DML clock tree, which joins the circuit with its wires
    * - a DML cell, where the level differs from the cell's precharge level
-     - a source that follows the driving cell's own CLK pin, inverted, so it
-       sits at the precharge level while that clock precharges and at the side
-       level while it evaluates; the driver's clock leaf joins the circuit
+     - the DML cell itself, evaluating, with its own side inputs driven by
+       the rules of this table and its CLK pin on its own leaf, so that it
+       releases the side input when its evaluation network is off
+   * - a DML cell, into a kit gate of a hold circuit
+     - a source at the side level, because a side input that precharges can
+       only block the path, and a hold circuit looks for D's earliest move
    * - an evaluation gate or a DML cell whose precharge level is the side
        level, a register, or any other cell
      - a source at the side level
@@ -580,8 +585,7 @@ holds it again in cycle 4, so that cycle 3 is a clean evaluate edge and cycle
 The static circuit launches one rising and one falling edge. It probes every
 pin of its path, and the bench writes block/build/critical/stages.json with
 OpenSTA's arrival, the ngspice 50 % crossing and their difference at each pin,
-per corner. The
-clocks run at each corner's period at 50 % and at the static period that
+per corner. The clocks run at each corner's period at 50 % and at the static period that
 closes. The bench prints the figures below, each against OpenSTA on the same
 path at the same corner, with times counted from the clk edge that starts the
 phase.
@@ -606,8 +610,8 @@ phase.
      - 0.9 to 1.1
    * - critical.precharge_ratio
      - time to within 10 % of VDD of the precharge rail over the completion
-       of the precharge arcs
-     - at most 1
+       of the phase timing (section 4.2)
+     - 0.9 to 1
    * - critical.precharge_bound_ratio
      - the same time over the static-edge bound
      - at most 1

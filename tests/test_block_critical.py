@@ -143,6 +143,21 @@ def test_side_levels_let_the_path_through():
     assert levels == {} and not inverting
 
 
+def test_side_levels_give_the_sense_of_the_path_in_both_orders():
+    # XNOR2 passes A either way; STA's edges pick which
+    levels, inverting = critical.sensitising("!(A^B)", ["A"], ["B"], {}, invert=False)
+    assert levels == {"B": 1} and not inverting
+    levels, inverting = critical.sensitising("!(A^B)", ["A"], ["B"], {}, invert=True)
+    assert levels == {"B": 0} and inverting
+    levels, inverting = critical.sensitising("A^B", ["A"], ["B"], {}, invert=True)
+    assert levels == {"B": 1} and inverting
+
+
+def test_sense_that_no_side_level_gives_fails():
+    with pytest.raises(critical.CriticalError, match="no levels let A through unchanged"):
+        critical.sensitising("!(A&B)", ["A"], ["B"], {}, invert=False)
+
+
 def test_output_that_no_side_level_passes_fails():
     with pytest.raises(critical.CriticalError, match="no levels let A through"):
         critical.sensitising("B", ["A"], ["B"], {})
@@ -371,17 +386,25 @@ def test_side_input_at_its_precharge_level_stays_constant():
     assert "eval_b_1" not in circuit.members
 
 
-def test_side_input_from_a_dml_cell_follows_the_drivers_clock_inverted():
+def test_side_input_from_a_dml_cell_has_its_driver_evaluating_in_the_circuit():
     circuit = sides_circuit(THROUGH_B1, kind="evaluate")
-    # A1 must be high to pass B1; the Type B NAND4 is low in precharge, while its clock is high
-    assert circuit.sides[("u_oai21a_1_0", "A1")] == ("follow", ("u_nand4b_1_0", "CLK"), True)
-    assert "u_nand4b_1_0" not in circuit.members
+    # A1 must be high to pass B1; the Type B NAND4 gives it by evaluating, with one input low
+    assert circuit.members["u_nand4b_1_0"] == "driver"
+    assert ("u_oai21a_1_0", "A1") not in circuit.sides
     assert circuit.members["leaf_b_0"] == "clock" and circuit.members["clock_b"] == "clock"
+    # Its first input comes through its OR gate on the Type B clock, its second stays high
+    assert circuit.members["eval_b_0"] == "side" and circuit.sides[("eval_b_0", "A")] == ("level", 0)
+    assert circuit.sides[("u_nand4b_1_0", "B")] == ("level", 1)
     text = sides_deck(circuit)
-    assert "ec0_u_oai21a_1_0_A1 c0_u_oai21a_1_0_A1 c0_vdd c0_u_nand4b_1_0_CLK 0 -1" in text.splitlines()
-    # The follow source reads the driver's own CLK pin at the end of its wire, loaded by its pin
+    assert ("xc0_u_nand4b_1_0 c0_u_nand4b_1_0_A c0_u_nand4b_1_0_B c0_u_nand4b_1_0_C c0_u_nand4b_1_0_D"
+            " c0_u_nand4b_1_0_CLK c0_u_nand4b_1_0_Y c0_vdd_dml 0 tumol_nand4b_1") in text.splitlines()
     assert wire(elements(text, "r"), "c0_leaf_b_0_X", "c0_u_nand4b_1_0_CLK") == ["52"]
-    assert ("c0_u_nand4b_1_0_CLK", "0", "0.0016p") in elements(text, "c")
+
+
+def test_dml_driver_at_its_precharge_level_stays_out():
+    circuit = sides_circuit(THROUGH_A1)
+    # The NAND4 on the path is no side; the OAI21's B1 comes from its AND gate, not a DML cell
+    assert not [name for name, role in circuit.members.items() if role == "driver"]
 
 
 def test_static_mode_holds_every_side_input():
@@ -401,15 +424,6 @@ def test_side_input_with_a_source_on_a_wired_pin_is_refused():
     circuit = sides_circuit(THROUGH_A1)
     circuit.sides[("u_oai21a_1_0", "B1")] = ("level", 1)
     with pytest.raises(critical.CriticalError, match="u_oai21a_1_0/B1 is wired and has a source too"):
-        sides_deck(circuit)
-
-
-def test_follow_source_whose_pin_the_spef_lacks_is_refused(tmp_path):
-    spef = changed(tmp_path, "sides.spef", ("*I u_nand4b_1_0:CLK I *D tumol_nand4b_1\n", ""),
-                   ("3 leaf_b_0:X u_nand4b_1_0:CLK 52\n", ""), ("4 u_nand4b_1_0:CLK 0.001\n", ""))
-    block = critical.load_design(CASES / "sides.v", spef, LIBRARIES, EXTRACTED)
-    circuit = sides_circuit(THROUGH_B1, kind="evaluate", block=block)
-    with pytest.raises(critical.CriticalError, match="does not connect u_nand4b_1_0/CLK, which a side follows"):
         sides_deck(circuit)
 
 
