@@ -18,7 +18,7 @@ SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
 .PHONY: all layout extract lib verilog views benches precharge precharge-checks netlist block equiv bench-block timing \
-        kit-block critical power study test unit signoff hand-checks clean
+        kit-block critical power study grid-plot test unit signoff hand-checks clean
 
 # A recipe that fails leaves no target behind to pass for current.
 .DELETE_ON_ERROR:
@@ -49,7 +49,9 @@ $(VENV)/ready: requirements.txt
 # --------------------------------------------------------------------------
 
 GENERATOR     := $(filter-out tumol/datasheet.py tumol/liberty.py tumol/verilog.py,$(wildcard tumol/*.py))
-CHARACTERISER := $(filter-out tumol/characterise/precharge%,$(wildcard tumol/characterise/*.py)) \
+# The load sweeps and their plot read the characteriser but write no view.
+CHARACTERISER := $(filter-out tumol/characterise/precharge% tumol/characterise/sweep.py \
+                     tumol/characterise/gridplot.py,$(wildcard tumol/characterise/*.py)) \
                  tumol/__init__.py tumol/cells.py
 
 GDS       := $(LIBRARY:%=build/gds/%.gds)
@@ -339,6 +341,27 @@ $(STUDY_VENV)/ready: requirements.txt requirements-study.txt
 study: extract timing | $(STUDY_VENV)/ready
 	$(STUDY_PYTHON) -m tumol.study --jobs $(JOBS) --json build/study/study.json
 	$(STUDY_PYTHON) -m tumol.study.report --json build/study/study.json --out doc/study.rst --plots doc/study
+
+# --------------------------------------------------------------------------
+# Load grid against ngspice, outside CI
+# --------------------------------------------------------------------------
+
+# Two arcs swept finely in load and compared with the committed Liberty and
+# with that of the kit's grid, the last commit before the grid rule.
+GRID_BUILD  := build/grid
+KIT_GRID    := 2896efb
+GRID_ARCS   := tumol_aoi21b_1:B1:rise tumol_aoi21a_1:B1:rise
+GRID_SLEWS  := 0.0966 0.6408 1.263
+
+grid-plot: extract | $(STUDY_VENV)/ready
+	@mkdir -p $(GRID_BUILD)
+	for corner in $(CORNERS); do \
+	    git show $(KIT_GRID):lib/tumol_$$corner.lib > $(GRID_BUILD)/kit_grid_$$corner.lib || exit 1; \
+	done
+	$(STUDY_PYTHON) -m tumol.characterise.sweep $(GRID_ARCS) $(GRID_SLEWS:%=--slew %) --point 0.0093 \
+	    --jobs $(JOBS) --json $(GRID_BUILD)/plot.json
+	$(STUDY_PYTHON) -m tumol.characterise.gridplot --sweep $(GRID_BUILD)/plot.json \
+	    --old $(CORNERS:%=$(GRID_BUILD)/kit_grid_%.lib) --new $(CORNERS:%=lib/tumol_%.lib) --out doc/grid
 
 # --------------------------------------------------------------------------
 # Tests

@@ -68,14 +68,22 @@ corner.
 The precharge arcs run 60 ngspice processes at each corner: one DC run of
 the contention levels and one probe for each cell, and one for each of the 44
 tables of delay, transition and completion (28 data arcs on six slews by
-five loads, and 16 CLK arcs on four slews by five loads), 1,160 transients in
-all. The grids are the first corner of the static tables. The data slews stop
+eight loads, and 16 CLK arcs on four slews by eight loads), 1,856 transients
+in all. The grids are the first corner of the static tables. The data slews stop
 at 1.263 ns, the largest that a precharging input reaches in the block (from
 the contended CLK edge of tumol_nor4b_1), the CLK slews at 0.3294 ns, which
 caps every CLK slew of the block, and the loads at 0.108 pF. Their Liberty
 holds 64 tables a corner, because the four data arcs of tumol_nor4b_1 have no
-crossing and each CLK pin gets one table pair. Against the 7 by 7 grids of the
-static view the precharge arcs take under half the characterisation's time.
+crossing and each CLK pin gets one table pair. Against the 7 by 10 grids of
+the static view the precharge arcs take about half the characterisation's
+time.
+
+The three loads that the grid rule adds (characterisation tables, section 1)
+lengthen every table of the static view from 49 to 70 points and every table
+of the precharge arcs from 30 or 20 to 48 or 32 points. On the shared build
+machine with ``JOBS=2``, outside CI, ``make lib`` took 83 s before the change
+and 126 s after it, and ``make precharge`` 36 s and 66 s, so the change adds
+73 s, about 1.2 minutes on two cores.
 
 The limit for the whole run is 60 minutes on two cores, and the plan keeps
 45. Characterisation must stay within 4 minutes on two cores. It runs 80

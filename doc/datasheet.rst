@@ -131,7 +131,8 @@ units                      ns, pF, pJ for internal energy, pW for leakage
 delay thresholds           50 % of VDD at input and output
 slew thresholds            20 % to 80 %, input driven by a straight ramp
 table indices              input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF
-table size                 7 by 7, the kit's own indices
+table size                 7 by 10, the kit's indices and three loads of the
+                           grid rule (characterisation tables, section 1)
 largest load and slew      0.3 pF on Y, 2.5074 ns on every input
 =========================  ===================================================
 

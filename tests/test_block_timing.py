@@ -113,7 +113,7 @@ def test_real_reports_pass(tmp_path, capsys):
     code, out, err = run(tmp_path, paths, capsys)
     assert code == 0, err
     check = json.loads((tmp_path / "timing.json").read_text())["hand_check"]
-    assert len(check["setup"]["arcs"]) == 17 and abs(check["setup"]["share"]) < 0.01
+    assert len(check["setup"]["arcs"]) == 11 and abs(check["setup"]["share"]) < 0.01
     assert len(check["hold"]["arcs"]) == 2 and abs(check["hold"]["share"]) < 0.01
 
 
@@ -245,8 +245,8 @@ def test_worst_corner_sets_hold(tmp_path, capsys, typ_hold, slow_hold, corner):
 # Hand check
 # --------------------------------------------------------------------------
 
-# The cut path sums to 0.5755 ns from the Liberty tables against 0.5747 ns in STA
-@pytest.mark.parametrize("arrival, share", [(5.94, "-11.16 %"), (5.80, "+13.33 %")])
+# The cut path sums to 0.5765 ns from the Liberty tables against 0.5747 ns in STA
+@pytest.mark.parametrize("arrival, share", [(5.94, "-11.01 %"), (5.80, "+13.52 %")])
 def test_hand_check_off_by_more_than_ten_percent_fails(tmp_path, capsys, arrival, share):
     code, out, err = run(tmp_path, write(tmp_path, typ=report(arrival=arrival)), capsys)
     assert code == 1 and f"hand check of the setup path is {share} off its delay, more than 10 %" in err

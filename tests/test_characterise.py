@@ -269,8 +269,8 @@ def test_real_ngspice_error_fails(tmp_path, kit):
 # --------------------------------------------------------------------------
 
 PAST = [
-    (grid.SLEWS[-1] * (1 + 1e-6), grid.LOADS[3]),
-    (grid.SLEWS[0] * (1 - 1e-6), grid.LOADS[3]),
+    (grid.SLEWS[-1] * (1 + 1e-6), grid.KIT_LOADS[3]),
+    (grid.SLEWS[0] * (1 - 1e-6), grid.KIT_LOADS[3]),
     (grid.SLEWS[3], grid.LOADS[-1] * (1 + 1e-6)),
     (grid.SLEWS[3], grid.LOADS[0] * (1 - 1e-6)),
 ]

@@ -349,15 +349,17 @@ def test_table_short_of_points_refused():
 
 
 def test_table_rows_are_slew_by_load():
-    points = _points([True] * 20)
+    count = len(grid.PRECHARGE_LOADS)
+    points = _points([True] * (len(grid.CLOCK_SLEWS) * count))
     for index, point in enumerate(points):
         point["delay"] = index
     found = precharge.table(points, grid.CLOCK_SLEWS, grid.PRECHARGE_LOADS, "CLK")
-    assert found["delay"][1] == [5, 6, 7, 8, 9]
+    assert found["delay"][1] == list(range(count, 2 * count))
 
 
 def test_grid_is_the_first_corner_of_the_static_tables():
-    assert grid.PRECHARGE_SLEWS == grid.SLEWS[:6] and grid.PRECHARGE_LOADS == grid.LOADS[:5]
+    assert grid.PRECHARGE_SLEWS == grid.SLEWS[:6]
+    assert grid.PRECHARGE_LOADS == tuple(load for load in grid.LOADS if load <= 0.108)
     assert grid.CLOCK_SLEWS[-1] == 0.3294
 
 
@@ -627,7 +629,7 @@ def _record_arcs(delays):
     """Arcs keyed as in the record, with a probe-point delay each (None: no crossing)."""
     arcs = {}
     for key, delay in delays.items():
-        rows = [[delay] * 5 for _ in range(5)]
+        rows = [[delay] * len(grid.PRECHARGE_LOADS) for _ in grid.PRECHARGE_SLEWS]
         arcs[key] = {"pin": "CLK" if key.startswith("CLK") else key, "crossing": delay is not None, "delay": rows}
     return {"arcs": arcs}
 

@@ -224,7 +224,7 @@ def point_root(tmp_path, monkeypatch):
 @pytest.mark.parametrize("cell, pin", [("tumol_nor4a_1", "A"), ("tumol_nand4b_1", "D")])
 def test_evaluate_delay_matches_the_library(point_root, cell, pin):
     # Type A evaluates with Y falling, Type B with Y rising
-    load = grid.LOADS[1]
+    load = grid.KIT_LOADS[1]
     assert loads.SLEW_NS in grid.SLEWS
     view = liberty.cells(liberty.read(REPO / "lib" / f"tumol_{TYP}.lib"))[cell]
     arc = liberty.arc(view, pin)

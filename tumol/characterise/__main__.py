@@ -69,6 +69,7 @@ def leakage_job(folder, cell_name, corner, netlist):
 # --------------------------------------------------------------------------
 
 def characterise(root, names, corners, workers, log=print):
+    grid.check_rule()
     root = pathlib.Path(root)
     work = root / "build" / "characterise"
     figures = {}

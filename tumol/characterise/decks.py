@@ -67,8 +67,8 @@ def _supplies(corner):
     return [f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0"]
 
 
-def arc_deck(cell, corner, netlist, runs):
-    """One transient for each (arc, slew ns, load pF, stop ns), all in one process."""
+def arc_deck(cell, corner, netlist, runs, loads=None):
+    """One transient for each (arc, slew ns, load pF, stop ns), all in one process, inside the loads given."""
     vdd = corner.vdd
     pins = cell.inputs + ("CLK",)
     begin = grid.START_NS * NANO
@@ -81,7 +81,7 @@ def arc_deck(cell, corner, netlist, runs):
     lines.append("cload Y 0 1f")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (arc, slew, load, stop) in enumerate(runs):
-        grid.check_point(slew, load)
+        grid.check_point(slew, load, loads=loads or grid.LOADS)
         levels = dict(arc.levels)
         levels[arc.pin] = 0 if arc.direction == "rise" else 1
         for pin in pins:

@@ -7,6 +7,11 @@ from . import grid, logic
 GENERATOR = "tumol.characterise"
 HEIGHT_UM = 3.78
 
+# Templates, named by their slew by load points
+DELAY    = f"delay_{len(grid.SLEWS)}x{len(grid.LOADS)}"
+POWER    = f"power_{len(grid.SLEWS)}x{len(grid.LOADS)}"
+POWER_1D = f"power_{len(grid.SLEWS)}x1"
+
 
 def _numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
@@ -30,7 +35,7 @@ def _table(name, template, rows, indent, slews=grid.SLEWS, loads=grid.LOADS):
 
 
 def _rows(points, key):
-    """7 by 7 rows (slew by load) of one figure."""
+    """Slew by load rows of one figure."""
     return [[points[slew * len(grid.LOADS) + load][key] for load in range(len(grid.LOADS))]
             for slew in range(len(grid.SLEWS))]
 
@@ -38,19 +43,19 @@ def _rows(points, key):
 def header(corner):
     lines = preamble(corner, f"tumol_{corner.name}", GENERATOR, grid.LOADS[-1], grid.SLEWS[-1])
     lines += [
-        "  lu_table_template (delay_7x7) {",
+        f"  lu_table_template ({DELAY}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{_numbers(grid.SLEWS)}\");",
         f"    index_2 (\"{_numbers(grid.LOADS)}\");",
         "  }",
-        "  power_lut_template (power_7x7) {",
+        f"  power_lut_template ({POWER}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{_numbers(grid.SLEWS)}\");",
         f"    index_2 (\"{_numbers(grid.LOADS)}\");",
         "  }",
-        "  power_lut_template (power_7x1) {",
+        f"  power_lut_template ({POWER_1D}) {{",
         "    variable_1 : input_transition_time;",
         f"    index_1 (\"{_numbers(grid.SLEWS)}\");",
         "  }",
@@ -134,8 +139,8 @@ def cell_group(cell, width_um, figures):
         if pin == "CLK":
             lines += ["      internal_power () {",
                       f"        when : \"{logic.condition(logic.clock_state(cell))}\";"]
-            lines += _table("rise_power", "power_7x1", figures["clock"]["rise"], 8)
-            lines += _table("fall_power", "power_7x1", figures["clock"]["fall"], 8)
+            lines += _table("rise_power", POWER_1D, figures["clock"]["rise"], 8)
+            lines += _table("fall_power", POWER_1D, figures["clock"]["fall"], 8)
             lines.append("      }")
         lines.append("    }")
 
@@ -150,16 +155,16 @@ def cell_group(cell, width_um, figures):
                   f"        related_pin : \"{pin}\";",
                   f"        timing_sense : {logic.unateness(cell, pin)};",
                   "        timing_type : combinational;"]
-        lines += _table("cell_rise", "delay_7x7", _rows(rise, "delay"), 8)
-        lines += _table("rise_transition", "delay_7x7", _rows(rise, "transition"), 8)
-        lines += _table("cell_fall", "delay_7x7", _rows(fall, "delay"), 8)
-        lines += _table("fall_transition", "delay_7x7", _rows(fall, "transition"), 8)
+        lines += _table("cell_rise", DELAY, _rows(rise, "delay"), 8)
+        lines += _table("rise_transition", DELAY, _rows(rise, "transition"), 8)
+        lines += _table("cell_fall", DELAY, _rows(fall, "delay"), 8)
+        lines += _table("fall_transition", DELAY, _rows(fall, "transition"), 8)
         lines.append("      }")
     for pin in cell.inputs:
         lines += ["      internal_power () {",
                   f"        related_pin : \"{pin}\";"]
-        lines += _table("rise_power", "power_7x7", _rows(figures["arcs"][(pin, "rise")], "energy"), 8)
-        lines += _table("fall_power", "power_7x7", _rows(figures["arcs"][(pin, "fall")], "energy"), 8)
+        lines += _table("rise_power", POWER, _rows(figures["arcs"][(pin, "rise")], "energy"), 8)
+        lines += _table("fall_power", POWER, _rows(figures["arcs"][(pin, "fall")], "energy"), 8)
         lines.append("      }")
     lines += ["    }", "  }"]
     return lines

@@ -404,6 +404,7 @@ def netlists(root, names):
 
 def characterise(root, names, corners, workers):
     """Contention levels and the tables of every arc, with the static views they are written with."""
+    grid.check_rule(grid.PRECHARGE_LOADS, kit=[load for load in grid.KIT_LOADS if load <= grid.PRECHARGE_LOADS[-1]])
     root = pathlib.Path(root)
     work = root / "build" / "characterise" / "precharge"
     views = static_views(root, corners, names)

@@ -34,7 +34,7 @@ class CheckError(ValueError):
 # --------------------------------------------------------------------------
 
 def probe_delay(arc):
-    return arc["delay"][grid.PROBE_SLEW][grid.PICK_LOAD]
+    return arc["delay"][grid.PROBE_SLEW][grid.PRECHARGE_LOADS.index(grid.LOADS[grid.PICK_LOAD])]
 
 
 def chosen_arc(record):

@@ -31,7 +31,7 @@ Every target of the Makefile is listed below with what it builds or runs. Target
 | target | builds or runs |
 |---|---|
 | `make` | the targets layout, extract, lib, verilog, precharge and block |
-| `make test` | every target below except views, benches, study and clean, `make signoff` among them, and then the hand checks |
+| `make test` | every target below except views, benches, study, grid-plot and clean, `make signoff` among them, and then the hand checks |
 | `make layout` | each cell's GDS in build/gds/ and its LEF abstract, with pin antenna areas, in build/lef/ |
 | `make extract` | extracted netlists of the cells and of the kit cells that the benches use, by `signoff extract`, in build/extracted/ |
 | `make lib` | Liberty of the static mode at typ_1p20V_25C and slow_1p08V_125C, characterised in ngspice, in build/lib/ |
@@ -52,9 +52,10 @@ Every target of the Makefile is listed below with what it builds or runs. Target
 | `make signoff` | `signoff run signoff/tumol.toml` after the build and the decks |
 | `make hand-checks` | each kind of bench figure against a hand sum or a second simulation, in build/hand/report.txt |
 | `make study` | the sizing study of the evaluation network's width, outside CI, written to doc/study.rst |
+| `make grid-plot` | two arcs swept finely in load against the committed Liberty and that of the kit's grid, outside CI, written to doc/grid/ |
 | `make clean` | removes build/ and block/build/ |
 
-`make layout CELLS=tumol_nand4a_1` draws one cell, and `JOBS=4` sets the number of ngspice processes of `make lib`, `make precharge` and `make study` (by default one for each core). After `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`.
+`make layout CELLS=tumol_nand4a_1` draws one cell, and `JOBS=4` sets the number of ngspice processes of `make lib`, `make precharge`, `make study` and `make grid-plot` (by default one for each core). After `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`.
 
 Every built file is a make target with its true sources as prerequisites, so make redoes only what a change affects. A cell is drawn again when its schematic or a generator source changes, and extracted again when its GDS or the sign-off configuration changes. The Liberty files follow the extracted netlists, the LEF and the characteriser's sources, and the Verilog follows the typical Liberty. The block's netlist follows its generator and the committed typical Liberty, and the flow runs again in a fresh folder when the netlist, the flow set-up, the committed LEF and Liberty or a built GDS changes. A second `make` has nothing to do. The CI budget of doc/ci_budget.rst gives the measured time of each step.
 
