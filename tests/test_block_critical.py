@@ -401,6 +401,24 @@ def test_side_input_from_a_dml_cell_has_its_driver_evaluating_in_the_circuit():
     assert wire(elements(text, "r"), "c0_leaf_b_0_X", "c0_u_nand4b_1_0_CLK") == ["52"]
 
 
+# Into grant_reg through the NOR2 g_grant by B, with A from the Type A cell u_oai21a_1_0
+THROUGH_GRANT = ["clk", "clock_b/A", "clock_b/Y", "leaf_b_0/A", "leaf_b_0/X", "eval_b_0/B", "eval_b_0/X",
+                 "g_grant/B", "g_grant/Y", "grant_reg/D"]
+
+
+def test_hold_circuit_holds_a_kit_gates_side_from_a_dml_cell():
+    circuit = sides_circuit(THROUGH_GRANT, kind="hold")
+    # A must be low to pass B; u_oai21a_1_0 would block the path as it precharges high
+    assert circuit.sides[("g_grant", "A")] == ("level", 0)
+    assert "u_oai21a_1_0" not in circuit.members
+
+
+def test_other_circuits_drive_a_kit_gates_side_from_its_dml_cell():
+    circuit = sides_circuit(THROUGH_GRANT, kind="precharge")
+    assert ("g_grant", "A") not in circuit.sides
+    assert circuit.members["u_oai21a_1_0"] == "driver"
+
+
 def test_dml_driver_at_its_precharge_level_stays_out():
     circuit = sides_circuit(THROUGH_A1)
     # The NAND4 on the path is no side; the OAI21's B1 comes from its AND gate, not a DML cell

@@ -31,6 +31,7 @@ module wakeup_match (clk,
  wire zero_0;
  wire miss;
  wire any;
+ wire grant;
 
  sg13g2_inv_1 clock_inverter (.A(clk),
     .Y(clk_n));
@@ -85,4 +86,11 @@ module wakeup_match (clk,
     .D(any),
     .RESET_B(rst_n),
     .Q(y));
+  sg13g2_nor2_1 g_grant (.A(any),
+    .B(b_eb),
+    .Y(grant));
+ sg13g2_dfrbp_1 grant_reg (.CLK(clk_n),
+    .D(grant),
+    .RESET_B(rst_n),
+    .Q());
 endmodule
