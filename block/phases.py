@@ -18,6 +18,7 @@ if str(REPO) not in sys.path:
 import timing  # noqa: E402
 from tumol import cells as library  # noqa: E402
 from tumol import liberty, netlist  # noqa: E402
+from tumol.characterise import grid  # noqa: E402
 
 CORNERS = timing.CORNERS
 BUILD = REPO / "block" / "build"
@@ -422,6 +423,10 @@ def nodes(report, arcs, bound=None, schematics=SCHEMATICS):
         if output["pin"] not in report["loads"]:
             raise PhaseError(f"{instance}: no load on {output['pin']}")
         load = report["loads"][output["pin"]]
+        low, high = grid.BLOCK_LOADS
+        if not low <= load <= high:
+            raise PhaseError(f"{output['pin']}: load {load * 1e3:.3f} fF lies outside the {low * 1e3:g} to "
+                             f"{high * 1e3:g} fF that the tables' grid rule covers")
 
         # Data side from the network's paths, CLK side from its released arc
         try:

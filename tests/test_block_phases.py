@@ -441,6 +441,22 @@ def test_output_without_load_fails(tmp_path):
         phases.nodes(precharge, arcs())
 
 
+@pytest.mark.parametrize("load, passes", [(0.00078, False), (0.00080, True), (0.0200, True), (0.0202, False)],
+                         ids=["below", "just_inside_low", "just_inside_high", "above"])
+def test_output_load_must_lie_in_the_grid_rules_range(tmp_path, load, passes):
+    pins = [line if not line.startswith("load      u_aoi21b_1_1") else
+            f"load      u_aoi21b_1_1/Y             tumol_aoi21b_1   {load:.6f}" for line in PINS]
+    _, precharge = report_pair(tmp_path, pins=pins)
+    # Tables that reach below the rule's range, so that only the rule decides
+    tables = arcs()
+    tables["loads"][0] = 0.0005
+    if passes:
+        assert phases.nodes(precharge, tables)
+    else:
+        with pytest.raises(phases.PhaseError, match="u_aoi21b_1_1/Y: load .* lies outside the 0.79 to 20.1 fF"):
+            phases.nodes(precharge, tables)
+
+
 # --------------------------------------------------------------------------
 # Evaluation network
 # --------------------------------------------------------------------------
