@@ -33,7 +33,7 @@ TUMOL_LIB = "lib/tumol_typ_1p20V_25C.lib"
 DECK = "critical.sp"
 WAVES = "critical_waves.txt"
 CIRCUITS = "circuits.json"
-STAGES = "stages.json"
+STAGES = "stages_{corner}.json"
 
 # Ports at their levels in each mode; clk is the one that moves
 CLOCK_PORT = "clk"
@@ -1599,24 +1599,17 @@ def post(folder=None, circuits=OUT / CIRCUITS):
         raise CriticalError(str(error)) from None
     table = {}
     result = figures(meta, waves, corner, vdd, table)
-    write_stages(path.parent / STAGES, corner, table[corner])
+    write_stages(path.parent / STAGES.format(corner=corner), corner, table[corner])
     return result
 
 
 def write_stages(path, corner, rows):
-    """Per-stage table of the static path, one corner at a time, kept beside the others."""
+    """Per-stage table of the static path at one corner; each corner has its own
+    file, because signoff may run the corners side by side."""
     path = pathlib.Path(path)
-    found = {"generator": "block/critical.py post", "corners": {}}
-    if path.is_file():
-        try:
-            found = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise CriticalError(f"{path}: {error}") from None
-        if not isinstance(found, dict) or not isinstance(found.get("corners"), dict):
-            raise CriticalError(f"{path} is not a stage table of block/critical.py post")
-    found["corners"][corner] = rows
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(found, indent=1) + "\n")
+    path.write_text(json.dumps({"generator": "block/critical.py post", "corner": corner, "stages": rows},
+                               indent=1) + "\n")
 
 
 # --------------------------------------------------------------------------

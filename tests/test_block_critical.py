@@ -855,20 +855,12 @@ def test_static_entry_without_stages_fails():
         run(entry, base_waves())
 
 
-def test_stage_table_joins_the_other_corner(tmp_path):
-    path = tmp_path / critical.STAGES
-    critical.write_stages(path, SLOW, [{"pin": "a"}])
-    critical.write_stages(path, TYP, [{"pin": "b"}])
-    critical.write_stages(path, SLOW, [{"pin": "c"}])
-    assert json.loads(path.read_text())["corners"] == {SLOW: [{"pin": "c"}], TYP: [{"pin": "b"}]}
-
-
-@pytest.mark.parametrize("text", ["{corners", "[]", '{"corners": []}'], ids=["not_json", "list", "no_table"])
-def test_garbled_stage_table_fails(tmp_path, text):
-    path = tmp_path / critical.STAGES
-    path.write_text(text)
-    with pytest.raises(critical.CriticalError, match=str(path)):
-        critical.write_stages(path, TYP, [])
+def test_stage_tables_keep_one_file_a_corner(tmp_path):
+    for corner, pin in ((SLOW, "a"), (TYP, "b"), (SLOW, "c")):
+        critical.write_stages(tmp_path / critical.STAGES.format(corner=corner), corner, [{"pin": pin}])
+    for corner, pin in ((SLOW, "c"), (TYP, "b")):
+        found = json.loads((tmp_path / critical.STAGES.format(corner=corner)).read_text())
+        assert found["corner"] == corner and found["stages"] == [{"pin": pin}]
 
 
 # --------------------------------------------------------------------------
@@ -914,7 +906,7 @@ def signoff(monkeypatch):
 def test_post_reads_a_clean_run(tmp_path, signoff):
     values, notes = critical.post(tmp_path, write_run(tmp_path, base_waves()))
     assert dict(values)["hold_margin_ns"] == pytest.approx(0.05, abs=1e-6)
-    table = json.loads((tmp_path / critical.STAGES).read_text())["corners"][TYP]
+    table = json.loads((tmp_path / critical.STAGES.format(corner=TYP)).read_text())["stages"]
     assert [row["pin"] for row in table] == ["reg_s/Q", "g_x/Y", "reg_a/D"]
     assert f"critical: {TYP} stage g_x/Y fall STA 0.3300 ns, ngspice 0.3000 ns, difference -0.0300 ns" in notes
 
