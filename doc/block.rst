@@ -410,13 +410,15 @@ The precharge report lists it as tied with its level. Its device counts as
 released from the start when the level holds it off, and as never released
 when the level holds it on. The run fails on a cell whose schematic gives no
 network, on a network path that can never turn off or a network that can
-never conduct, and on a data pin with neither an arrival nor a tied line.
+never conduct, on a data pin with neither an arrival nor a tied line, and on
+a DML output whose load lies outside the 0.79 to 20.1 fF that the grid rule of
+the tables covers (characterisation tables, section 1).
 
 ``make timing`` prints the five worst evaluate paths, precharge nodes and
 launched data pins of each corner, the five worst hold paths, the latency and
 slew of each DML clock and of the register clock, and the skew between the
-two DML clocks. Every CLK slew must lie within the 0.3294 ns of the precharge arcs'
-CLK tables, and every lookup within the tables. As a second calculation, the
+two DML clocks. Every CLK slew must lie within the 0.3294 ns of the precharge
+arcs' CLK tables, and every lookup within the tables. As a second calculation, the
 worst evaluate path is summed from the static Liberty and the worst precharge
 node's path from the precharge arcs, at the slews and loads that OpenSTA
 reports, and the run fails if a sum is more than 10 % from OpenSTA.
@@ -484,8 +486,9 @@ Where Y never crosses 50 % the arc is left out of the Liberty and its
 completion time is kept in the record. Transitions are ramp equivalents,
 three times the time from 40 % to 60 % of VDD, because a contended Y can start
 past its 20 % point. The grids are the kit's first six slews (0.0186 to
-1.263 ns) by five loads (0.001 to 0.108 pF) for the data pins and the first
-four slews by five loads for CLK.
+1.263 ns) by the eight loads of the static tables up to 0.108 pF, the kit's
+five and the three of the grid rule (characterisation tables, section 1), for
+the data pins, and the first four slews by the same eight loads for CLK.
 
 ``make precharge-checks`` (tumol/characterise/precharge_check.py) is the
 second simulation. For each cell and corner it drives the slowest crossing
@@ -571,6 +574,35 @@ it in that mode, as the following table gives.
    * - any source, in static mode
      - a source at the side level
 
+In the CI run of commit d135de7 the precharge circuit runs along OpenSTA's
+latest path into u_oai21a_1_1/Y, which enters by A1, and drives the side
+inputs that move as listed below. Every other side input of that circuit is a
+constant: the tied A2 pins, and inputs whose side level is their precharge
+level (B, C and D of u_nand4b_1_7, A, B and C of u_nor4a_1_1, B1 of
+u_oai21b_1_0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - Side input
+     - Level evaluating
+     - Stimulus
+   * - u_oai21a_1_1/B1
+     - 1
+     - its AND gate eval_a_1 on the Type A tree, data held at 1
+   * - u_oai21a_1_0/B1
+     - 1
+     - its AND gate eval_a_0, data held at 1
+   * - u_aoi21b_1_0/A1
+     - 0
+     - its OR gate eval_b_33 on the Type B tree, data held at 0
+   * - u_oai21b_1_0/A1
+     - 0
+     - the own-address tree's u_nor4a_1_0, evaluating through its D from
+       u_nand4b_1_3, which evaluates through its A from the OR gate
+       eval_b_12, data held at 0
+
 Buffers that the flow put between a source and the side input join the
 circuit. The deck is refused when an input of any cell in a circuit is
 neither wired nor driven by a source.
@@ -583,10 +615,10 @@ DML input at the precharge level in cycle 2, lets it evaluate in cycle 3 and
 holds it again in cycle 4, so that cycle 3 is a clean evaluate edge and cycle
 4 a mismatch-then-match pair of the address bit (design review finding 1).
 The static circuit launches one rising and one falling edge. It probes every
-pin of its path, and the bench writes block/build/critical/stages.json with
-OpenSTA's arrival, the ngspice 50 % crossing and their difference at each pin,
-per corner. The clocks run at each corner's period at 50 % and at the static period that
-closes. The bench prints the figures below, each against OpenSTA on the same
+pin of its path, and the bench writes OpenSTA's arrival, the ngspice 50 %
+crossing and their difference at each pin into
+block/build/critical/stages_CORNER.json. The clocks run at each corner's
+period at 50 % and at the static period that closes. The bench prints the figures below, each against OpenSTA on the same
 path at the same corner, with times counted from the clk edge that starts the
 phase.
 
@@ -665,6 +697,7 @@ and 4. Each comes from a case of the second design review of the plan.
 =========
 
 Sections 1 to 4 and rules (a) to (c) of section 5 are built and run by ``make
-test``, and the decks of section 4.5 by its sign-off run. The figures that the
-decks miss stand on the sign-off pending list as tumol:spec:critical_precharge,
-tumol:spec:critical_launch and tumol:spec:critical_capture, with their values.
+test``, and the decks of section 4.5 by its sign-off run. In the CI run of
+commit d135de7 the decks meet every bound but that of the launched data at
+typ_1p20V_25C (0.8995 against 0.9), which stands on the sign-off pending list
+as tumol:spec:critical_launch with its value.

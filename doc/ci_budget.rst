@@ -56,6 +56,24 @@ chain took about 230 s) and two planted faults. The spec check ended 728 s
 into the sign-off run and the faults check 874 s in, about twice the times of
 the run of commit 0a82864, which had the machine to itself.
 
+The run of ``.ci/run`` on a fresh clone of commit d135de7 on 2026-12-24,
+held to two cores with ``taskset -c 6,7`` and an empty HOME while the other
+six cores were mostly idle, took 2,051 s for ``make test`` and 34.2 minutes in
+all. It adds the ten tie cells of the block, the three load points of the
+grid rule, the network paths of the phase timing, the side-input drivers and
+warm-up cycle of the critical decks (303 cells in 14 circuits, against 211)
+and four planted faults (block_tied_inputs, grid_drops_a_point,
+phases_latest_input and critical_gate_sides_held). The 1,345 unit tests took
+237 s, the spec check 536 s and the faults check 886 s. The grid rule's points
+make ``make lib`` and ``make precharge`` 74 s longer on two cores (below). The
+commands of the four new faults take 0.6 s (``make netlist``), 0.5 s, 5.9 s
+and 1.8 s (their test files) on two cores, besides the copy of the project that
+the faults check makes for each. Those parts, timed apart, add about 1.5
+minutes. The longer critical decks, with 2 more clock cycles and 92 more
+cells, and the copies of the project for the four new faults were not timed
+apart, and the runs of commits 7fd6bf3 and 2896efb shared the machine with
+``make study``, so they give no fair baseline for the whole run.
+
 The run of commit 0edead3 earlier on the same day, with a delay cell at the
 root of the DML clock trees in place of the hold delays, took 851 s in all.
 

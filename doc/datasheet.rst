@@ -157,15 +157,25 @@ specify delay for each edge of each data input, read from the typical
 Liberty file at 0.0966 ns input slew and 0.0234 pF load.
 
 The delay, capacitance and energy of each cell beside those of its kit cell
-are given in the generated tables of doc/characterisation.rst. They were
-written by ``python -m tumol.datasheet`` from lib/ as committed in 01eb871 on
-2026-12-22, which the CI run of 081ac8c characterised again and found equal
-within the 1 % that ``signoff`` rebuilt allows. At that point the Type A
-cells rise 2.5 to 3.0 times slower than their kit cells at the typical corner
-and the Type B cells fall 1.8 to 2.1 times slower, because the network in
-parallel with the precharge device is of minimum width. The other edge is 13
-to 28 % faster than the kit cell's, and the internal energy is 0.56 to 0.80
+are given in the generated tables of doc/characterisation.rst, which also
+state the load grid and its rule. They were written by ``python -m
+tumol.datasheet`` from lib/ as committed in e19bdfc on 2026-12-23, with the
+three load points of the grid rule, which the CI run of d135de7 characterised
+again and found equal within the 1 % that ``signoff`` rebuilt allows. The
+Type A cells rise 2.6 to 3.0 times slower than their kit cells at the typical
+corner and the Type B cells fall 1.8 to 2.1 times slower, because the network
+in parallel with the precharge device is of minimum width. The other edge is
+13 to 27 % faster than the kit cell's, and the internal energy is 0.56 to 0.82
 times the kit cell's.
+
+The following plot, written by ``make grid-plot`` on commit 835d4b4 outside
+CI, gives the delay of tumol_aoi21b_1 from B1 rising at an input slew of
+0.6408 ns at slow_1p08V_125C against load. It sets the table points and the
+interpolated line of the kit's grid and of the grid rule's against ngspice
+between the points. At 9.3 fF the kit's grid read 0.393 ns, the rule's grid
+reads 0.437 ns and ngspice gives 0.439 ns.
+
+.. image:: grid/aoi21b_b1_rise_slow.png
 
 7. Block wakeup_match
 =====================
@@ -199,10 +209,9 @@ The block is placed and routed by OpenROAD-flow-scripts on the platform
 ihp-sg13g2 (block/config.mk), with routing tracks at 0.48 um in x and
 0.42 um in y on Metal1 to Metal5, fill cells only and OR_SEED 17. The
 following table gives the cells of the routed netlist in the CI run of commit
-8c124e9 on 2026-12-23, which include the port buffers, register clock tree and
-dummy clock loads added by the flow, and the two DML clock trees and five hold
-delays of the generator (doc/block.rst, section 2). The ``make`` run of
-commit 6a0cb1c outside CI, on eight cores, gave the same cell counts.
+d135de7 on 2026-12-24, which include the port buffers, register clock tree and
+dummy clock loads added by the flow, and the two DML clock trees, five hold
+delays and ten tie cells of the generator (doc/block.rst, section 2).
 
 ====================  =====  ================  =====
 cell                  count  cell              count
@@ -215,16 +224,18 @@ sg13g2_nor2_1         2      tumol_oai21a_1    2
 sg13g2_nor3_1         1      tumol_oai21b_1    2
 sg13g2_nand2b_1       1      tumol_aoi21a_1    1
 sg13g2_inv_1          10     tumol_nand4a_1    1
-sg13g2_buf_1          59
-sg13g2_buf_2          20
+sg13g2_buf_1          59     sg13g2_tiehi      6
+sg13g2_buf_2          20     sg13g2_tielo      4
 sg13g2_buf_4          9
 sg13g2_dlygate4sd1_1  5
 ====================  =====  ================  =====
 
-The die is 150 um by 150 um and the core 10,680 um2. The 246 cells of the
-routed netlist take 4,445.3 um2 by the sum of their Liberty areas, a
+The die is 150 um by 150 um and the core 10,680 um2. The 256 cells of the
+routed netlist take 4,517.9 um2 by the sum of their Liberty areas, a
 utilisation of 42 %, of which the 22 DML cells take 263 um2, the DML clock
-trees (20 sg13g2_buf_2) 181 um2 and the hold delays 73 um2.
+trees (20 sg13g2_buf_2) 181 um2, the hold delays 73 um2 and the tie cells of
+the spare inputs 73 um2. Before the tie cells, in the CI run of commit 0a82864,
+the block had 246 cells and 4,445.3 um2.
 
 7.2 Static-mode timing
 ----------------------
@@ -236,29 +247,28 @@ extraction rules, so both corners use the same wiring parasitics. The period
 that closes is the SDC period less the worst register-to-register setup
 slack, and the script confirms it by timing the block again at that period.
 The following table gives the result of ``make timing`` in the CI run of
-commit 8c124e9 on 2026-12-23.
+commit d135de7 on 2026-12-24.
 
 ================  ==================  ================  ================
 corner            period that closes  setup slack at    worst hold slack
                                       10 ns
 ================  ==================  ================  ================
-typ_1p20V_25C     3.57 ns             6.43 ns           0.123 ns
-slow_1p08V_125C   6.41 ns             3.59 ns           0.255 ns
+typ_1p20V_25C     3.43 ns             6.57 ns           0.115 ns
+slow_1p08V_125C   6.12 ns             3.88 ns           0.242 ns
 ================  ==================  ================  ================
 
 The critical path at both corners runs from an rx_addr register through its
-evaluation gate, the broadcast tree (tumol_nand4b_1, tumol_nor4a_1), the
-no-match cell and the priority chain to the grant 4 register, through its
-hold delay. As a second calculation, block/timing.py sums the Liberty delays
-of the cells on the worst typical setup and hold paths at the slews and loads
-that OpenSTA reports. On the reports of that run the sums are 0.07 % above
-(setup) and 0.02 % below (hold) OpenSTA's data path delays. Before the DML
-clock trees and hold delays, in the CI run of commit b069164, the period that
-closed was 3.22 ns (typ) and 5.77 ns (slow), with its critical path
-through the own-address tree. The DML clock trees are constant in static mode
-and lie on no data path. The hold delay adds 0.19 ns (typ) to the critical
-path, and the rest of the difference comes from the placement, which changed
-with the 25 added cells.
+XNOR2 and evaluation gate, the own-address tree (tumol_nand4b_1,
+tumol_nor4a_1), the no-match cell and the priority chain to the grant 5
+register, through its hold delay. As a second calculation, block/timing.py
+sums the Liberty delays of the cells on the worst typical setup and hold paths
+at the slews and loads that OpenSTA reports. On the reports of that run the
+sums are 0.02 % above (setup) and 0.01 % above (hold) OpenSTA's data path
+delays. In the CI run of commit 0a82864 the period that closed was 3.57 ns
+(typ) and 6.41 ns (slow). The priority cells then had A1 and A2 on one net,
+so both inputs switched together on a slower edge than the one-input arc that
+OpenSTA reads (doc/block.rst, section 2), and the tables had no load point
+between 1 fF and 23.4 fF (characterisation tables, section 1).
 
 7.3 Dynamic-mode timing
 -----------------------
@@ -269,52 +279,58 @@ the clock on the port clk, fast held at 1 and the same uncertainty. The high
 half must cover evaluation from clk rising to the capture registers' setup.
 The low half must cover precharge, from clk falling to every DML output within
 10 % of VDD of its precharge rail before the next evaluate edge at its CLK
-pin, and the settling of launched data at the evaluation gates. The following
-table gives the result of ``make timing`` in the CI run of commit 8c124e9 on
-2026-12-23. The static-edge bound is the precharge need timed once more with
-the static Liberty's slow edges in place of the precharge arcs.
+pin, and the settling of launched data at the evaluation gates. A DML output
+starts to precharge once its evaluation network is off, which the phase
+timing takes from the cell's network paths (doc/block.rst, section 4.2). The
+following table gives the result of ``make timing`` in the CI run of commit
+d135de7 on 2026-12-24. The static-edge bound is the precharge need timed once
+more with the static Liberty's slow edges in place of the precharge arcs.
 
 ================  =========  =========  =========  ==========  =========  ==========
 figure (ns)       high half  low half,  low half,  static-edge period at  sum of the
                              precharge  launch     bound       50 %       halves
 ================  =========  =========  =========  ==========  =========  ==========
-typ_1p20V_25C     1.008      0.807      0.504      3.077       2.015      1.814
-slow_1p08V_125C   1.563      1.325      0.740      5.608       3.126      2.888
+typ_1p20V_25C     0.954      0.489      0.513      2.853       1.908      1.467
+slow_1p08V_125C   1.472      0.750      0.754      5.191       2.945      2.226
 ================  =========  =========  =========  ==========  =========  ==========
 
-At 50 % duty the block runs at 0.56 of its static period at typ (2.02 ns
-against 3.57 ns) and at 0.49 at slow (3.13 ns against 6.41 ns). The high half
+At 50 % duty the block runs at 0.56 of its static period at typ (1.91 ns
+against 3.43 ns) and at 0.48 at slow (2.94 ns against 6.12 ns). The high half
 sets the period at both corners. Its worst path starts at the Type B clock and
-runs through a broadcast nibble's evaluation gate, tumol_nand4b_1,
-tumol_nor4a_1, the no-match cell and the priority chain to the grant 4
+runs through an own-address nibble's evaluation gate, tumol_nand4b_1,
+tumol_nor4a_1, the no-match cell and the priority chain to the grant 5
 register, through its hold delay. The worst precharge node is the output of
-the second any cell (tumol_oai21a_1), governed by a data pin (A2 at typ, A1 at
-slow). The worst register-to-register path needs 0.66 ns (typ) and 1.00 ns
-(slow) of the whole period.
+the second any cell (u_oai21a_1_1, tumol_oai21a_1), which completes 0.751 ns
+(typ) and 1.227 ns (slow) after clk falls, set by the release of its gated B1.
+Its A1 releases later, so the latest-input rule of the CI run of commit
+0a82864 gave 1.072 and 1.808 ns for the same node. The launched data at the
+evaluation gates now needs slightly more of the low half than precharge. The
+worst register-to-register path needs 0.63 ns (typ) and 0.96 ns (slow) of the
+whole period.
 
 The DML clocks and the register clock reach their pins with the latencies in
 the following table, counted from the clk edge that starts each phase, in the
-same run. The skew between the two DML clocks is 28 ps at the evaluate edge
-and 32 ps at the precharge edge at typ, and 43 ps and 48 ps at slow.
+same run. The skew between the two DML clocks is 36 ps at the evaluate edge
+and 37 ps at the precharge edge at typ, and 52 ps and 59 ps at slow.
 
 ================  ======================  ======================  ======================
 corner            DML evaluate edge       DML precharge edge      register clock
 ================  ======================  ======================  ======================
-typ_1p20V_25C     0.359 to 0.387 ns       0.384 to 0.416 ns       0.415 to 0.439 ns
-slow_1p08V_125C   0.569 to 0.612 ns       0.612 to 0.660 ns       0.658 to 0.694 ns
+typ_1p20V_25C     0.361 to 0.397 ns       0.397 to 0.434 ns       0.428 to 0.453 ns
+slow_1p08V_125C   0.577 to 0.629 ns       0.630 to 0.689 ns       0.680 to 0.716 ns
 ================  ======================  ======================  ======================
 
-The earliest DML precharge edge comes 55 ps (typ) and 82 ps (slow) before the
+The earliest DML precharge edge comes 56 ps (typ) and 87 ps (slow) before the
 latest capture register clock. The worst hold slack in the precharge phase is
 0.048 ns (typ) and 0.138 ns (slow), at grant_reg_5 behind its hold delay.
-Launched data reaches every evaluation gate at least 0.061 ns (typ) and
-0.160 ns (slow) after the gate has closed, counted with the uncertainty, the
-least at eval_b_36. Every CLK slew is at most 0.047 ns (typ) and 0.072 ns
+Launched data reaches every evaluation gate at least 0.066 ns (typ) and
+0.168 ns (slow) after the gate has closed, counted with the uncertainty, the
+least at eval_b_35. Every CLK slew is at most 0.049 ns (typ) and 0.074 ns
 (slow), within the 0.3294 ns of the precharge arcs' CLK tables. As a second
 calculation, block/phases.py sums the Liberty delays of the worst evaluate
 path (static Liberty) and of the path into the worst precharge node
 (precharge arcs) at the slews and loads that OpenSTA reports. On that run the
-sums are 0.34 % and 0.31 % above OpenSTA's at typ, and 0.22 % and 0.25 % at
+sums are 0.31 % and 0.37 % above OpenSTA's at typ, and 0.19 % and 0.23 % at
 slow.
 
 The precharge arcs (doc/block.rst, section 4.4) start from the level at which
@@ -349,41 +365,70 @@ the factor of 1.3 that the check allows.
 
 The bench ``critical`` simulates the worst paths of both modes and the
 shortest path into each capture register in ngspice, on the extracted cells
-and the routed wires (doc/block.rst, section 4.5). The following table gives
-its figures in the CI run of commit 0a82864 (fresh clone, two cores), which
-equal those of a ``signoff sim`` run of the same build. Each is set beside
+and the routed wires (doc/block.rst, section 4.5). Every side input moves as
+the block moves it, through its own evaluation gate or DML cell, and every
+circuit runs a warm-up cycle first. The following table gives its figures in
+the CI run of commit d135de7 (fresh clone, two cores). Each is set beside
 OpenSTA's figure for the same path and corner.
 
 ================================  =================  =================  ==========
 figure                            typ_1p20V_25C      slow_1p08V_125C    bound
 ================================  =================  =================  ==========
-worst static path                 3.670 / 3.612 ns   6.704 / 6.527 ns   0.9 to 1.1
-worst evaluate path               1.127 / 1.224 ns   1.815 / 1.953 ns   0.9 to 1.1
-latest launched data              0.691 / 0.768 ns   1.106 / 1.216 ns   0.9 to 1.1
-worst precharge node, complete    1.118 / 1.072 ns   1.902 / 1.808 ns   at most 1
-the same, static-edge bound       1.118 / 3.153 ns   1.902 / 5.707 ns   at most 1
-least hold margin (grant_reg_5)   0.094 ns           0.211 ns           at least 0
-least margin over STA's slack     0.031 ns           0.056 ns           at least 0
-wrong captures                    0                  1                  0
+worst static path                 3.381 / 3.466 ns   6.173 / 6.235 ns   0.9 to 1.1
+worst evaluate path               1.179 / 1.181 ns   1.902 / 1.880 ns   0.9 to 1.1
+latest launched data              0.703 / 0.781 ns   1.124 / 1.237 ns   0.9 to 1.1
+worst precharge node, complete    0.694 / 0.751 ns   1.151 / 1.227 ns   0.9 to 1
+the same, static-edge bound       0.694 / 2.916 ns   1.151 / 5.262 ns   at most 1
+least hold margin (grant_reg_0)   0.137 ns           0.297 ns           at least 0
+least margin over STA's slack     0.069 ns           0.113 ns           at least 0
+wrong captures                    0                  0                  0
 ================================  =================  =================  ==========
 
-Evaluation in ngspice is 8 % (typ) and 7 % (slow) faster than the evaluate
-phase's figure, and the static path 1.6 % and 2.7 % slower than OpenSTA's. At
-the slow corner that static path settles 0.18 ns after OpenSTA's arrival,
-more than the 0.1 ns clock uncertainty, so grant_reg_4 keeps its old value at
-the period that closes. Launched data settles 10 % earlier than OpenSTA
-gives, just past the bound at typ. The worst precharge node, u_oai21a_1_1/Y,
-completes 4.3 % (typ) and 5.2 % (slow) later than the sum of the precharge
-arcs. The deck holds every side input on the path at the level that lets the
-path through for the whole cycle, so u_aoi21b_1_0, the stage before it,
-precharges only once its B1 releases. With the tied A1 and A2 of that cell
-following its CLK pin instead, in a run of that circuit alone outside CI on
-the same build, the node completed in 0.849 ns at typ. Every capture register holds its evaluated value at the
-capture edge, and the least hold margin is 2.0 (typ) and 1.5 (slow) times
-OpenSTA's slack on the same register. In the cycle that holds after
-evaluating (a mismatch of the address bit, then a match) the first DML node
-of the evaluate path moves 0.6 % of VDD. The three misses stand on the
-sign-off pending list.
+The static path in ngspice is 2.4 % (typ) and 1.0 % (slow) faster than
+OpenSTA's arrival, and evaluation within 0.2 % and 1.2 % of the evaluate
+phase's figure. Every capture register holds its evaluated value at the
+capture edge in every circuit at both corners, at the static period that
+closes and at the dynamic period at 50 %. The worst precharge node,
+u_oai21a_1_1/Y, completes at 0.925 (typ) and 0.938 (slow) of the phase
+timing's completion, which it takes from B1, the input that opens the
+evaluation network first. Launched data settles 10 % earlier than OpenSTA
+gives at typ, just past the bound, on a path of kit cells alone (the register
+clock tree, sg13g2_dfrbp_1, sg13g2_xnor2_1 and the evaluation gate). This
+miss stands on the sign-off pending list. The least hold margin is 2.3 (typ)
+and 1.7 (slow) times OpenSTA's slack on the same register. In the cycle that
+holds after evaluating (a mismatch of the address bit, then a match) the
+first DML node of the evaluate path moves 0.7 % (typ) and 0.6 % (slow) of
+VDD.
+
+The bench probes every pin of the worst static path. The following table
+gives OpenSTA's arrival, the ngspice crossing at 50 % and their difference at
+each cell output of that path at slow_1p08V_125C in the same run, counted from
+the launching clk edge.
+
+====================  ====  =============  =============  ==========
+pin                   edge  OpenSTA (ns)   ngspice (ns)   difference
+====================  ====  =============  =============  ==========
+rx_addr_q_reg_15/CLK  rise  0.391          0.370          -0.021
+rx_addr_q_reg_15/Q    rise  0.753          0.690          -0.063
+g_xnor2_1_15/Y        rise  0.914          0.846          -0.068
+eval_b_15/X           rise  1.054          0.955          -0.099
+u_nand4b_1_3/Y        fall  1.665          1.545          -0.120
+u_nor4a_1_0/Y         rise  2.537          2.438          -0.099
+u_oai21b_1_0/Y        fall  3.259          3.198          -0.061
+u_oai21a_1_0/Y        rise  4.009          3.959          -0.050
+u_aoi21b_1_0/Y        fall  4.385          4.345          -0.040
+u_oai21a_1_1/Y        rise  5.493          5.420          -0.074
+u_aoi21b_1_3/Y        fall  5.900          5.830          -0.069
+hold_grant_reg_5/X    fall  6.235          6.173          -0.062
+grant_reg_5/D         fall  6.235          6.173          -0.062
+====================  ====  =============  =============  ==========
+
+The kit cells up to the evaluation gate gain 0.10 ns on OpenSTA, and the DML
+cells then give back no more than 0.08 ns of it. On the build of commit
+2896efb, before the tie cells and the added load points, the same table (the
+new deck, run outside CI) put grant_reg_4/D 0.160 ns after OpenSTA, the four
+priority cells from u_oai21a_1_0 on adding 0.19 ns, and grant_reg_4 captured
+a wrong value at slow.
 
 7.5 Against the kit-only block
 ------------------------------
@@ -411,38 +456,50 @@ nets are constant. In dynamic mode the testbench asserts fast, every DML
 output that the static run holds at its evaluated level toggles twice in that
 cycle, and each DML cell adds its contention charge, its DC supply current in
 the evaluating state farthest from its rail times the wait from the
-precharge edge at its CLK pin to its latest data release in the precharge
-report. Every figure covers the whole run of 512 cycles, reset included, and
-``make hand-checks`` compares the contention with the supply charge of the
-precharge deck (section 8). The following table gives the figures of the CI
-run of commit 0a82864, with each ratio of the DML block to the kit block.
+precharge edge at its CLK pin until its evaluation network is off, by the
+path rule of the phase timing (doc/block.rst, section 4.2). Every figure
+covers the whole run of 512 cycles, reset included, and ``make hand-checks``
+compares the contention with the supply charge of the precharge deck (section
+8). The following table gives the figures of the CI run of commit d135de7,
+with each ratio of the DML block to the kit block, and the ratios of the CI
+run of commit 0a82864 before the tie cells, the added load points and the
+path rule.
 
-=================================  ==============  ==============  ======
-figure                             DML block       kit block       ratio
-=================================  ==============  ==============  ======
-cells, fill left out               246             234             1.051
-cell area                          4,445.3 um2     3,935.4 um2     1.130
-static period, typ_1p20V_25C       3.573 ns        1.235 ns        2.893
-static period, slow_1p08V_125C     6.407 ns        1.908 ns        3.358
-dynamic period, typ_1p20V_25C      2.015 ns        1.235 ns        1.632
-dynamic period, slow_1p08V_125C    3.126 ns        1.908 ns        1.638
-power, static mode, typ            0.429 mW        0.474 mW        0.905
-power, dynamic mode, typ           0.557 mW        0.474 mW        1.175
-detailed route, CPU, two cores     33.6 s          14.7 s          2.28
-=================================  ==============  ==============  ======
+=================================  ==============  ==============  ======  ============
+figure                             DML block       kit block       ratio   ratio before
+=================================  ==============  ==============  ======  ============
+cells, fill left out               256             234             1.094   1.051
+cell area                          4,517.9 um2     3,935.4 um2     1.148   1.130
+static period, typ_1p20V_25C       3.430 ns        1.235 ns        2.777   2.893
+static period, slow_1p08V_125C     6.122 ns        1.908 ns        3.208   3.358
+dynamic period, typ_1p20V_25C      1.908 ns        1.235 ns        1.545   1.632
+dynamic period, slow_1p08V_125C    2.945 ns        1.908 ns        1.543   1.638
+power, static mode, typ            0.430 mW        0.474 mW        0.906   0.905
+power, dynamic mode, typ           0.552 mW        0.474 mW        1.164   1.175
+detailed route, CPU, two cores     19.6 s          14.4 s          1.36    2.28
+=================================  ==============  ==============  ======  ============
 
 The DML block loses on speed and area, and wins only on static-mode power,
 where its DML clock trees are constant while the kit block's clock tree
-toggles (0.079 against 0.123 mW in OpenSTA's clock group). In dynamic mode
+toggles (0.080 against 0.123 mW in OpenSTA's clock group). In dynamic mode
 the toggling DML clock trees and evaluation gates and the precharge toggles
-of the DML outputs add 0.117 mW, and contention 0.011 mW, 1.95 % of the
-total. Every ratio above 1 is a miss and stands on the
-sign-off pending list under wakeup_match:versus_kit_*. ``make power`` prints
-the ratios with the notes of what each figure leaves out, among them glitches,
-which a zero-delay simulation does not show, and the precharge toggles of the
-kit gates behind DML outputs. As a second calculation it sums C V^2 / 2 over
-every transition of the static-mode DML block with OpenSTA's loads, 0.0636 mW
-against OpenSTA's switching power of 0.0637 mW.
+of the DML outputs add 0.114 mW, and contention 0.008 mW, 1.44 % of the
+total. The ten tie cells add 73 um2 and 1.8 % to the area ratio. The spare
+inputs that they hold no longer switch with the used ones, and the static
+period falls by 4.0 % (typ) and 4.4 % (slow) and the dynamic one by 5.3 % and
+5.8 %. The tie cells alone, in a ``make timing`` run outside CI on the old
+tables, gave 3.485 and 6.218 ns (static) and 1.942 and 3.015 ns (dynamic).
+The rest came with the added load points, which the flow placed and routed
+afresh. Those points make the tables read higher, not lower, between 1 and
+23.4 fF, so the fall is likely to come from the new placement, but no run
+has separated the two. Every ratio above 1 is a miss
+and stands on the sign-off pending list under wakeup_match:versus_kit_*.
+``make power`` prints the ratios with the notes of what each figure leaves
+out, among them glitches, which a zero-delay simulation does not show, and
+the precharge toggles of the kit gates behind DML outputs. As a second
+calculation it sums C V^2 / 2 over every transition of the static-mode DML
+block with OpenSTA's loads, 0.0639 mW against OpenSTA's switching power of
+0.0640 mW.
 
 7.6 Verification
 ----------------

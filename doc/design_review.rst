@@ -189,8 +189,10 @@ will cover it. Pending rows are those of the sign-off pending list.
 =================
 
 Findings 10 to 20 of TUMOL Design Review, section 3, came from measurement
-after the order-1 cells were characterised. They are listed below in the same
-form.
+after the order-1 cells were characterised, and findings 21, 23 and 27 of its
+section 4 from runs on the routed block's critical paths. They are listed
+below in the same form. The other findings of section 4 are open work of later
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +344,52 @@ form.
        chain, and the bench prints which stage it is. In the run of ``make study`` at
        commit 7fd6bf3 stage 19 was the latest of the NOR4/NAND4 chain at the kit widths (1.243 ns
        against 1.212 ns for stage 20 at typ).
+     - Nothing.
+   * - 21
+     - The tables were right at their points and wrong where the block uses
+       them. A1 tied to A2 on the priority cells switched both inputs
+       together, and interpolation in the first load interval of 1 to
+       23.4 fF read low, so grant_reg_4 captured a wrong value at slow.
+     - high
+     - Sections 4 and 6.2
+     - ``block/generate.py --check`` refuses two inputs of a DML instance on
+       one net and a tie cell at a controlling level, on the generated and
+       the routed netlist (tests/test_block.py, fault block_tied_inputs).
+       The load grid takes 2.2, 4.8 and 10.6 fF by the rule of the
+       characterisation tables, section 1, which tumol/characterise/grid.py
+       checks (tests/test_grid.py, fault grid_drops_a_point), and the
+       Liberty passes liberty, logic and arcs at both corners. In the CI run
+       of commit d135de7 critical_static is 0.976 (typ) and 0.990 (slow)
+       and critical_capture 0 at both corners, and the stage table of the
+       static path at slow (datasheet, section 7.4) ends 0.062 ns before
+       OpenSTA's arrival.
+     - Nothing.
+   * - 23
+     - The precharge deck held side inputs at their evaluating level all
+       cycle, a stimulus that the block never applies.
+     - high
+     - Section 6.4
+     - block/critical.py puts the evaluation gate or DML cell that drives a
+       side input in the circuit, on its own clock leaf, and runs a warm-up
+       cycle first (tests/test_block_critical.py, fault
+       critical_gate_sides_held). doc/block.rst, section 4.5, lists the
+       stimulus of each kind of side input and those of the precharge
+       circuit. In the CI run of commit d135de7 the worst precharge node
+       completes in 0.694 ns (typ) and 1.151 ns (slow).
+     - Nothing.
+   * - 27
+     - Precharge completion was taken at the latest input, and
+       critical_precharge had no lower bound.
+     - high
+     - Section 6.4
+     - block/phases.py takes completion as the latest, over the evaluation
+       network's paths read from the schematic, of the earliest release in
+       each (tests/test_block_phases.py, fault phases_latest_input), and
+       block power times contention by the same rule. critical_precharge is
+       bounded to 0.9 to 1. In the CI run of commit d135de7 the worst node,
+       u_oai21a_1_1/Y, completes at 0.751 ns (typ) and 1.227 ns (slow) by
+       its B1 in the phase timing, against 1.072 and 1.808 ns by the
+       latest input before, and critical_precharge is 0.925 and 0.938.
      - Nothing.
 
 4. Cases of the second review
