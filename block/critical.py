@@ -1227,7 +1227,10 @@ def record(circuits, reports, supplies, clock_pin):
         if circuit.kind == "precharge":
             name = options["node"].rsplit("/", 1)[0]
             kind = circuit.design.instance(name).dml
-            entry.update(node=node(options["node"]), precharge_rail=1 if kind == "A" else 0)
+            # Every DML cell of the circuit draws on its supply, the side inputs' drivers too
+            outputs = [f"{member}/{pin}" for member in circuit.members if circuit.design.instance(member).dml
+                       for pin in circuit.design.outputs(circuit.design.instance(member))]
+            entry.update(node=node(options["node"]), precharge_rail=1 if kind == "A" else 0, dml_outputs=outputs)
         if circuit.kind == "launch":
             entry["data"] = node(options["pin"])
         if circuit.kind == "evaluate":

@@ -238,13 +238,15 @@ import json  # noqa: E402
 CURRENTS = {"tumol_nand4b_1": 8e-5, "tumol_oai21a_1": 5e-5}
 
 
-def critical_root(tmp_path, measured, corner="typ_1p20V_25C", loads=True):
+def critical_root(tmp_path, measured, corner="typ_1p20V_25C", loads=True, outputs=("u_b/Y", "u_a/Y")):
     """A project folder with a precharge deck's run and the block files the check reads."""
     power = {"corner": corner,
              "contention": {"cells": {cell: {"current": current} for cell, current in CURRENTS.items()},
                             "instances": [{"instance": "u_b", "cell": "tumol_nand4b_1", "wait_ns": 0.1},
                                           {"instance": "u_a", "cell": "tumol_oai21a_1", "wait_ns": 0.2}]}}
-    circuits = {"circuits": [{"kind": "precharge", "path": ["clk", "u_b/C", "u_b/Y", "u_a/A1", "u_a/Y"]}]}
+    outputs = list(outputs)
+    circuits = {"circuits": [{"kind": "precharge", "path": ["clk", "u_b/C", "u_b/Y", "u_a/A1", "u_a/Y"],
+                              "dml_outputs": outputs}]}
     build = tmp_path / "block" / "build"
     (build / "critical").mkdir(parents=True)
     (build / "power.json").write_text(json.dumps(power))
@@ -265,6 +267,25 @@ def test_critical_charge_sums_contention_and_type_a_loads(tmp_path):
     check, = hand.critical_check(TYP, critical_root(tmp_path, HAND_FC), tmp_path)
     assert check.hand == pytest.approx(HAND_FC)
     assert check.passed
+
+
+def test_critical_charge_counts_a_side_inputs_driver_off_the_path(tmp_path):
+    # u_b drives a side input of u_a and is no path cell, but draws on the DML supply all the same
+    run = critical_root(tmp_path, HAND_FC, outputs=("u_b/Y", "u_a/Y"))
+    circuits = tmp_path / "block" / "build" / "critical" / "circuits.json"
+    record = json.loads(circuits.read_text())
+    record["circuits"][0]["path"] = ["clk", "u_a/B1", "u_a/Y"]
+    circuits.write_text(json.dumps(record))
+    check, = hand.critical_check(TYP, run, tmp_path)
+    assert check.hand == pytest.approx(HAND_FC)
+
+
+@pytest.mark.parametrize("outputs, message", [((), "lists no DML output"),
+                                              (("u_b/Y", "u_c/Y"), "no contention wait of u_c/Y")],
+                         ids=["none", "unknown"])
+def test_critical_charge_refuses_missing_or_unknown_outputs(tmp_path, outputs, message):
+    with pytest.raises(BenchError, match=message):
+        hand.critical_check(TYP, critical_root(tmp_path, HAND_FC, outputs=outputs), tmp_path)
 
 
 @pytest.mark.parametrize("share, passed", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])

@@ -600,8 +600,8 @@ def precharge_loads(path):
 
 
 def critical_check(corner, run, root="."):
-    """DML charge of the precharge deck over its low phase, against each cell's contention
-    current times its waiting time and the loads that Type A outputs charge."""
+    """DML charge of the precharge deck over its low phase, against each of its DML cells'
+    contention current times its waiting time and the loads that Type A outputs charge."""
     root = pathlib.Path(root)
     measured = figure(figures(run), "precharge_charge_fc", run)
     power = _json(root / BLOCK_POWER)
@@ -617,9 +617,12 @@ def critical_check(corner, run, root="."):
     if len(circuits) != 1:
         raise BenchError(f"{root / CRITICAL_CIRCUITS} holds {len(circuits)} precharge circuits, one expected")
     loads = precharge_loads(root / f"block/build/dynamic_precharge_{corner.name}.rpt")
-    outputs = [pin for pin in circuits[0]["path"] if pin.split("/")[0] in waits and pin.endswith("/Y")]
-    if not outputs:
-        raise BenchError("the precharge deck's path holds no DML output")
+    outputs = circuits[0].get("dml_outputs")
+    if not isinstance(outputs, list) or not outputs:
+        raise BenchError(f"{root / CRITICAL_CIRCUITS}: the precharge circuit lists no DML output")
+    missing = [pin for pin in outputs if pin.split("/")[0] not in waits]
+    if missing:
+        raise BenchError(f"{root / BLOCK_POWER} has no contention wait of {', '.join(missing)}")
     charge = 0.0
     for pin in outputs:
         cell, wait = waits[pin.split("/")[0]]
