@@ -74,6 +74,13 @@ cells, and the copies of the project for the four new faults were not timed
 apart, and the runs of commits 7fd6bf3 and 2896efb shared the machine with
 ``make study``, so they give no fair baseline for the whole run.
 
+The run of ``.ci/run`` on a fresh clone of commit 3c3d2bc, which adds the
+drivers of side inputs to the hand check of the precharge deck, was held to
+the same two cores and took 2,957 s for ``make test``. For its first 33
+minutes a second sign-off run, left over from a stopped run of an earlier
+commit, shared those cores, so that time is no measure of the change. The
+1,349 unit tests took 270 s and the faults check 901 s.
+
 The run of commit 0edead3 earlier on the same day, with a delay cell at the
 root of the DML clock trees in place of the hold delays, took 851 s in all.
 
