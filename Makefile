@@ -17,7 +17,8 @@ KIT     := $(shell $(SYSTEM_PYTHON) -c "import sys; sys.path.insert(0, '.'); \
 SELECTED := $(or $(CELLS),$(LIBRARY))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all layout extract lib verilog views benches precharge precharge-checks netlist block equiv bench-block timing \
+.PHONY: all layout extract lib verilog views benches precharge precharge-checks side-states netlist block equiv \
+        bench-block timing \
         kit-block critical power study grid-plot test unit signoff hand-checks clean
 
 # A recipe that fails leaves no target behind to pass for current.
@@ -49,9 +50,11 @@ $(VENV)/ready: requirements.txt
 # --------------------------------------------------------------------------
 
 GENERATOR     := $(filter-out tumol/datasheet.py tumol/liberty.py tumol/verilog.py,$(wildcard tumol/*.py))
-# The load sweeps and their plot read the characteriser but write no view.
+# The load sweeps, their plot and the side-state check read the characteriser
+# but write no view.
 CHARACTERISER := $(filter-out tumol/characterise/precharge% tumol/characterise/sweep.py \
-                     tumol/characterise/gridplot.py,$(wildcard tumol/characterise/*.py)) \
+                     tumol/characterise/gridplot.py tumol/characterise/side_check.py,\
+                     $(wildcard tumol/characterise/*.py)) \
                  tumol/__init__.py tumol/cells.py
 
 GDS       := $(LIBRARY:%=build/gds/%.gds)
@@ -87,6 +90,10 @@ layout: $(SELECTED:%=build/gds/%.gds) $(SELECTED:%=build/lef/%.lef)
 extract: $(SELECTED:%=build/extracted/%.spice) $(KIT_EXTRACTED)
 lib: $(LIBERTY)
 verilog: $(VERILOG)
+
+# Every side state of every arc at four table points against the committed tables
+side-states: $(EXTRACTED) | $(VENV)/ready
+	$(PYTHON) -m tumol.characterise.side_check --jobs $(JOBS)
 
 # Run before committing: committed views are held to build/ by signoff.
 views: layout lib verilog
@@ -381,7 +388,7 @@ hand-checks: extract | $(VENV)/ready
 # The build and the block's timing come first, so that the unit tests find a
 # current library and the block's reports and parasitics. The hand checks
 # read the benches' runs that signoff leaves behind.
-test: all timing unit equiv bench-block precharge-checks kit-block critical power signoff
+test: all timing unit equiv bench-block precharge-checks side-states kit-block critical power signoff
 	$(MAKE) hand-checks
 
 clean:

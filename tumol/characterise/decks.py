@@ -67,7 +67,7 @@ def _supplies(corner):
     return [f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0"]
 
 
-def arc_deck(cell, corner, netlist, runs, loads=None):
+def arc_deck(cell, corner, netlist, runs, loads=None, steps=STEPS):
     """One transient for each (arc, slew ns, load pF, stop ns), all in one process, inside the loads given."""
     vdd = corner.vdd
     pins = cell.inputs + ("CLK",)
@@ -91,7 +91,7 @@ def arc_deck(cell, corner, netlist, runs, loads=None):
                          f"{begin + grid.ramp(slew) * NANO:.6g} {final:g} ]")
         lines += [
             f"alter cload {load * PICO:.6g}",
-            f"tran {stop * NANO / STEPS:.6g} {stop * NANO:.6g}",
+            f"tran {stop * NANO / steps:.6g} {stop * NANO:.6g}",
             f"wrdata point{index}.txt v({arc.pin}) v(y) i(vvdd) i(v_{arc.pin})",
             f"alter @v_{arc.pin}[pwl] = [ 0 {(1 - levels[arc.pin]) * vdd:g} {begin:g} "
             f"{(1 - levels[arc.pin]) * vdd:g} ]",

@@ -38,6 +38,7 @@ Every target of the Makefile is listed below with what it builds or runs. Target
 | `make verilog` | Verilog models in build/verilog/tumol.v |
 | `make precharge` | precharge arcs of dynamic mode at both corners in build/dynamic/, read only by the block's dynamic-mode timing |
 | `make precharge-checks` | one precharge arc of each cell, driven by sg13g2_buf_1 into sg13g2_inv_1 loads, against its table |
+| `make side-states` | every side state of every data arc of lib/ in ngspice at the loads 1 and 2.2 fF and the slews 0.6408 and 1.263 ns, the slowest against each table by 5 % or 2 ps, in build/side_check/report.txt |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ and writes doc/characterisation.rst, for a commit |
 | `make benches` | the decks of the proof benches in benches/, for a commit |
 | `make netlist` | the block's DML netlist in block/build/wakeup_match.v |
@@ -55,7 +56,7 @@ Every target of the Makefile is listed below with what it builds or runs. Target
 | `make grid-plot` | two arcs swept finely in load against the committed Liberty and that of the kit's grid, outside CI, written to doc/grid/ |
 | `make clean` | removes build/ and block/build/ |
 
-`make layout CELLS=tumol_nand4a_1` draws one cell, and `JOBS=4` sets the number of ngspice processes of `make lib`, `make precharge`, `make study` and `make grid-plot` (by default one for each core). After `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`.
+`make layout CELLS=tumol_nand4a_1` draws one cell, and `JOBS=4` sets the number of ngspice processes of `make lib`, `make precharge`, `make side-states`, `make study` and `make grid-plot` (by default one for each core). After `make test` the tables of doc/benches.rst are written from the runs with `build/venv/bin/python -m tumol.bench.report --label "the run of commit ..."`.
 
 Every built file is a make target with its true sources as prerequisites, so make redoes only what a change affects. A cell is drawn again when its schematic or a generator source changes, and extracted again when its GDS or the sign-off configuration changes. The Liberty files follow the extracted netlists, the LEF and the characteriser's sources, and the Verilog follows the typical Liberty. The block's netlist follows its generator and the committed typical Liberty, and the flow runs again in a fresh folder when the netlist, the flow set-up, the committed LEF and Liberty or a built GDS changes. A second `make` has nothing to do. The CI budget of doc/ci_budget.rst gives the measured time of each step.
 
