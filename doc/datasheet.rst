@@ -139,8 +139,9 @@ largest load and slew      0.3 pF on Y, 2.5074 ns on every input
 Each cell's function is its CMOS function F, and every data arc is measured
 with CLK at its static level (high for Type A, low for Type B). Where more than
 one state of the other inputs lets a pin move Y (B1 of the AOI21 and OAI21
-cells), every such state is simulated at 0.3294 ns and 0.0648 pF, and the
-whole table is measured in the slowest one. The arcs carry no ``when``
+cells), every such state is simulated at every table point, and each table
+takes the slowest. The energy tables and the pin capacitance take the
+greatest value of those states in the same way. The arcs carry no ``when``
 condition, so each table covers every state it allows. CLK has a capacitance
 and an internal energy, measured with the data inputs holding Y at its
 precharge level, and no timing arc. Leakage is given for every legal state of

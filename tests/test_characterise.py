@@ -160,6 +160,34 @@ def test_slowest_empty_refused():
         command.slowest([], key=lambda item: item)
 
 
+def _point(delay, transition, energy, charge):
+    return {"delay": delay, "transition": transition, "energy": energy, "charge": charge}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_points_take_each_figure_from_its_slowest_state(order):
+    states = [[_point(0.30, 0.10, 0.002, 1e-15), _point(0.20, 0.05, 0.001, 2e-15)],
+              [_point(0.29, 0.12, 0.003, 0.5e-15), _point(0.21, 0.04, 0.001, 3e-15)]]
+    worst = command.worst_points([states[index] for index in order])
+    assert worst == [_point(0.30, 0.12, 0.003, 1e-15), _point(0.21, 0.05, 0.001, 3e-15)]
+
+
+def test_worst_points_of_one_state_unchanged():
+    points = [_point(0.30, 0.10, 0.002, 1e-15), _point(0.20, 0.05, -0.001, 2e-15)]
+    assert command.worst_points([points]) == points
+
+
+@pytest.mark.parametrize("states", [[], [[_point(0.3, 0.1, 0.0, 0.0)], []]])
+def test_worst_points_refuse_unequal_or_no_states(states):
+    with pytest.raises(ValueError):
+        command.worst_points(states)
+
+
+def test_worst_points_refuse_missing_figure():
+    with pytest.raises(KeyError):
+        command.worst_points([[{"delay": 0.3, "transition": 0.1, "energy": 0.0}]])
+
+
 # --------------------------------------------------------------------------
 # Missing or garbled ngspice output
 # --------------------------------------------------------------------------

@@ -47,7 +47,7 @@ module tumol_oai21a_1 (A1, A2, B1, CLK, Y);
   specify
     (A1 => Y) = (0.7759, 0.1514);
     (A2 => Y) = (0.7760, 0.1510);
-    (B1 => Y) = (0.3904, 0.1453);
+    (B1 => Y) = (0.3921, 0.1453);
   endspecify
 endmodule
 `endcelldefine

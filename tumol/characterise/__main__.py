@@ -16,6 +16,9 @@ from . import decks, grid, liberty, logic, measure, spice
 
 DIRECTIONS = ("rise", "fall")
 
+# Figures of a table point, each the greatest over the side states
+FIGURES = ("delay", "transition", "energy", "charge")
+
 
 def slowest(candidates, key):
     """The candidate with the greatest key; the first on a tie."""
@@ -26,6 +29,19 @@ def slowest(candidates, key):
         if key(candidate) > key(best):
             best = candidate
     return best
+
+
+def worst_points(states):
+    """Point by point, each figure at its greatest over the side states."""
+    if not states or any(len(points) != len(states[0]) for points in states):
+        raise ValueError(f"side states with {sorted({len(points) for points in states})} points")
+    worst = []
+    for index in range(len(states[0])):
+        point = {}
+        for figure in FIGURES:
+            point[figure] = slowest(states, key=lambda points: points[index][figure])[index][figure]
+        worst.append(point)
+    return worst
 
 
 def cell_width(root, name):
@@ -94,23 +110,18 @@ def characterise(root, names, corners, workers, log=print):
                 clocks[key] = pool.submit(clock_job, folder / "clock", name, corner, netlist)
                 leakages[key] = pool.submit(leakage_job, folder / "leakage", name, corner, netlist)
 
+        # Every side state at every table point
         tables = {}
         for (corner_name, name), (candidates, future) in probes.items():
             corner = next(item for item in corners if item.name == corner_name)
-            cell = library.cell(name)
             netlist = root / "build" / "extracted" / f"{name}.spice"
             results = future.result()
             per_arc = {arc: results[index * len(grid.PROBE_LOADS):(index + 1) * len(grid.PROBE_LOADS)]
                        for index, arc in enumerate(candidates)}
-            pick = grid.PROBE_LOADS.index(grid.PICK_LOAD)
-            for pin in cell.inputs:
-                for direction in DIRECTIONS:
-                    choices = [arc for arc in candidates if arc.pin == pin and arc.direction == direction]
-                    arc = slowest(choices, key=lambda item: per_arc[item][pick]["delay"])
-                    folder = work / corner_name / name / f"{pin}_{direction}"
-                    tables[(corner_name, name, pin, direction)] = (
-                        arc, pool.submit(arc_job, folder, name, corner, netlist,
-                                         decks.table_runs(arc, per_arc[arc])))
+            for arc in candidates:
+                folder = work / corner_name / name / arc.label
+                tables.setdefault((corner_name, name, arc.pin, arc.direction), []).append(
+                    (arc, pool.submit(arc_job, folder, name, corner, netlist, decks.table_runs(arc, per_arc[arc]))))
 
         for corner in corners:
             for name in names:
@@ -119,9 +130,12 @@ def characterise(root, names, corners, workers, log=print):
                 arcs, capacitance = {}, {}
                 for pin in cell.inputs:
                     for direction in DIRECTIONS:
-                        arc, future = tables[(corner.name, name, pin, direction)]
-                        points = future.result()
-                        arcs[(pin, arc.output)] = points
+                        states = tables[(corner.name, name, pin, direction)]
+                        outputs = {arc.output for arc, _ in states}
+                        if len(outputs) != 1:
+                            raise ValueError(f"{name}: {pin} {direction} moves Y both ways in its side states")
+                        points = worst_points([future.result() for _, future in states])
+                        arcs[(pin, outputs.pop())] = points
                         index = grid.CAPACITANCE_SLEW * len(grid.LOADS) + grid.CAPACITANCE_LOAD
                         capacitance[(pin, direction)] = points[index]["charge"] / corner.vdd / 1e-12
                 clock = clocks[key].result()

@@ -32,7 +32,8 @@ def index(load):
     return LOADS.index(load)
 
 
-# Probe point for the side-state search, and loads for the run length
+# Probe point and loads of the run lengths, and of the side-state pick of
+# the precharge arcs and the load sweeps
 PROBE_SLEW  = 3
 PROBE_LOADS = (index(0.001), index(0.0648), index(0.3))
 PICK_LOAD   = index(0.0648)

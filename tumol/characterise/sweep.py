@@ -139,7 +139,7 @@ def grid_errors(points, loads, values, low, high):
 # --------------------------------------------------------------------------
 
 def pick_arc(folder, cell_name, corner, netlist, direction, pin):
-    """The side state that the characteriser picks, with its probe results."""
+    """The side state slowest at the probe point, with its probe results."""
     cell = library.cell(cell_name)
     candidates = decks.arcs(cell, pin, direction)
     results = static.arc_job(folder, cell_name, corner, netlist, decks.probe_runs(candidates))
