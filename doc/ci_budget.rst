@@ -81,6 +81,18 @@ minutes a second sign-off run, left over from a stopped run of an earlier
 commit, shared those cores, so that time is no measure of the change. The
 1,349 unit tests took 270 s and the faults check 901 s.
 
+The run of ``.ci/run`` on a fresh clone of commit 5d223b7 on 2026-12-24, held
+to the same two cores with an empty HOME while the other six were idle, took
+2,472 s for ``make test`` and 41.2 minutes in all. It measures every side
+state of each table at every point, so the static characterisation runs 72
+table processes a corner in place of 56 and took 190 s. ``make side-states``
+adds 33 s. The 1,382 unit tests took 315 s, the spec check 617 s and the
+faults check 949 s, against 237 s, 536 s and 886 s in the run of commit
+d135de7. The faults check runs the longer characterisation once more for the
+fault characterise_fastest_side_state. The unit tests and the spec check
+gained no simulation in this change, and the rest of the 421 s between the
+two runs was not measured apart.
+
 The run of commit 0edead3 earlier on the same day, with a delay cell at the
 root of the DML clock trees in place of the hold delays, took 851 s in all.
 
@@ -110,14 +122,14 @@ machine with ``JOBS=2``, outside CI, ``make lib`` took 83 s before the change
 and 126 s after it, and ``make precharge`` 36 s and 66 s, so the change adds
 73 s, about 1.2 minutes on two cores.
 
-The limit for the whole run is 60 minutes on two cores, and the plan keeps
-45. Characterisation must stay within 4 minutes on two cores. It runs 80
-ngspice processes at each corner, 56 of them one for each table and the rest
-one probe, one CLK run and one leakage run for each cell. Each process is
-single-threaded, and they are spread over the cores. The set-up time depends
-on the network, because pip fetches klayout, z3-solver and pytest into a
-fresh virtual environment on every CI run. The unit tests copy the drawn
-cells for the pin, row, antenna and characteriser tests when ``make -q
+The limit for the whole run is 60 minutes on two cores, and the plan keeps 45.
+Characterisation must stay within 4 minutes on two cores. It runs 96 ngspice
+processes at each corner, 72 of them one for each side state of each table and
+the rest one probe, one CLK run and one leakage run for each cell. Each
+process is single-threaded, and they are spread over the cores. The set-up
+time depends on the network, because pip fetches klayout, z3-solver and pytest
+into a fresh virtual environment on every CI run. The unit tests copy the
+drawn cells for the pin, row, antenna and characteriser tests when ``make -q
 layout`` finds them current, as it does in CI, and draw them in a temporary
 folder otherwise.
 

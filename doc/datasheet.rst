@@ -153,6 +153,13 @@ ways. The sign-off configuration therefore declares no input monotonic, and
 ``signoff`` arcs simulates both edges of every data arc and the energy of Y
 again.
 
+``make side-states`` simulates every side state of every data arc again at 1
+and 2.2 fF and at 0.6408 and 1.263 ns, the grid slews around the block's
+slowest DML input slew of 1.15 ns, with five times the characteriser's time
+steps. It holds each delay and transition table to the slowest state of its
+own figure within 5 % or 2 ps. In the CI run of commit 5d223b7 all 896 points
+were within the bar, and the largest error was 0.66 %.
+
 The Verilog models in verilog/tumol.v state each cell's function F and one
 specify delay for each edge of each data input, read from the typical
 Liberty file at 0.0966 ns input slew and 0.0234 pF load.
@@ -160,9 +167,9 @@ Liberty file at 0.0966 ns input slew and 0.0234 pF load.
 The delay, capacitance and energy of each cell beside those of its kit cell
 are given in the generated tables of doc/characterisation.rst, which also
 state the load grid and its rule. They were written by ``python -m
-tumol.datasheet`` from lib/ as committed in e19bdfc on 2026-12-23, with the
-three load points of the grid rule, which the CI run of d135de7 characterised
-again and found equal within the 1 % that ``signoff`` rebuilt allows. The
+tumol.datasheet`` from lib/ as committed in 5d223b7 on 2026-12-24, which the
+CI run of that commit characterised again and found equal within the 1 % that
+``signoff`` rebuilt allows. The
 Type A cells rise 2.6 to 3.0 times slower than their kit cells at the typical
 corner and the Type B cells fall 1.8 to 2.1 times slower, because the network
 in parallel with the precharge device is of minimum width. The other edge is
@@ -495,6 +502,9 @@ afresh. Those points make the tables read higher, not lower, between 1 and
 23.4 fF, so the fall is likely to come from the new placement, but no run
 has separated the two. Every ratio above 1 is a miss
 and stands on the sign-off pending list under wakeup_match:versus_kit_*.
+The CI run of commit 5d223b7, in which each table takes the slowest side
+state at every point, gave every figure of the table but the CPU time to the
+digits shown, and the same ratios of the critical-path decks (section 7.4).
 ``make power`` prints the ratios with the notes of what each figure leaves
 out, among them glitches, which a zero-delay simulation does not show, and
 the precharge toggles of the kit gates behind DML outputs. As a second

@@ -155,11 +155,13 @@ will cover it. Pending rows are those of the sign-off pending list.
        came to about 55 of the 60 minutes.
      - medium
      - Sections 4, 5.2 and 8
-     - In part. The characteriser runs one ngspice process for each table,
-       with the slowest side state found at one grid point. In the CI run of
-       commit 081ac8c on 2026-12-22 (fresh clone, two cores) it took 119 s
-       for eight cells at two corners, and the whole of ``make test`` took
-       517 s. The CI budget records each stage of that run. Only the
+     - In part. The characteriser runs one ngspice process for each side
+       state of each table, and each table point takes the slowest state.
+       One state picked at one grid point had left a B1 transition of
+       tumol_oai21a_1 5.5 % fast at 1 fF, which ``make side-states`` found.
+       In the CI run of commit 5d223b7 (fresh clone, two cores) the
+       characteriser took 190 s for eight cells at two corners and the whole
+       of ``make test`` 2,472 s. The CI budget records each stage. Only the
        reference's chain runs in CI, one transient for each corner.
      - The AOI21 and OAI21 chains of ``make study`` (plan:study:chains).
        Each later step adds its own measured stage to the CI budget.
