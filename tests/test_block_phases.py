@@ -726,12 +726,6 @@ def libraries(corner=TYP):
     return {"evaluate": [kit, tumol], "precharge": [kit, tumol]}
 
 
-# Listed miss: the delays of the made-up precharge report were written
-# against the tables before each table took its slowest side state at every
-# point. tumol_oai21a_1's B1 arc now reads 0.1375 ns where the report gives
-# 0.1342 ns, and the hand sum lies 2.09 % off the report's, past the 2 %.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the report's delays lie 2.09 % off the hand sum of the committed tables")
 def test_hand_checks_follow_the_paths(tmp_path):
     evaluate, precharge = report_pair(tmp_path)
     result = phases.figures(TYP, evaluate, precharge, precharge, arcs(), 3.0)
@@ -740,6 +734,18 @@ def test_hand_checks_follow_the_paths(tmp_path):
     assert checks["evaluate"]["sta_delay"] == pytest.approx(0.6836 - 0.0046)
     assert abs(checks["evaluate"]["share"]) < 0.02
     assert checks["precharge"]["arcs"][-1]["instance"] == "u_aoi21b_1_1"
+
+
+# Listed miss: the delays of the made-up precharge report were written
+# against the tables before each table took its slowest side state at every
+# point. tumol_oai21a_1's B1 arc now reads 0.1375 ns where the report gives
+# 0.1342 ns, and the hand sum lies 2.09 % off the report's, past the 2 %.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the report's delays lie 2.09 % off the hand sum of the committed tables")
+def test_hand_check_of_the_precharge_path_within_bar(tmp_path):
+    evaluate, precharge = report_pair(tmp_path)
+    result = phases.figures(TYP, evaluate, precharge, precharge, arcs(), 3.0)
+    checks = phases.hand_checks(precharge, result, libraries())
     assert abs(checks["precharge"]["share"]) < 0.02
 
 

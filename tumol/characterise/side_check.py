@@ -28,7 +28,7 @@ STEPS     = 5 * decks.STEPS
 
 ROW = "characterise:side_states"
 
-TABLES = (("delay", "cell"), ("transition", "transition"))
+FIGURES = ("delay", "transition")
 
 
 class CheckError(ValueError):
@@ -64,7 +64,7 @@ def rows(cell_name, corner_name, pin, direction, results, timing):
     if len(outputs) != 1:
         raise CheckError(f"{cell_name}: {pin} {direction} moves Y both ways in its side states")
     output = outputs.pop()
-    for figure, _ in TABLES:
+    for figure in FIGURES:
         name = table_name(figure, output)
         try:
             table = reader.Table(timing.one(name))
